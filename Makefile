@@ -1,0 +1,53 @@
+CELLS := ota bias sampler cdac clkgen
+BENCHES := transfer settle startup clgain power loop noise
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/tenpull.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup netlist stimulus stage test sim signoff clean
+
+all: netlist stimulus
+
+setup: build/.setup
+
+build/.setup: requirements.txt tools/setup.sh
+	bash tools/setup.sh
+	@mkdir -p build && touch $@
+
+netlist: $(CELLS:%=build/sim/%.spice) $(CELLS:%=build/lvs/%.spice)
+
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -Eq '\bnet[0-9]+\b' $@ || { echo "$@: unnamed net, a pin of $< is unconnected"; exit 1; }
+
+build/sim/%.spice: build/lvs/%.spice tools/wireload.py $(wildcard cells/*.wires)
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/wireload.py $< $@ $(if $(wildcard cells/$*.wires),--wires cells/$*.wires)
+
+stimulus: $(BENCHES:%=build/stim/%.sp) build/stim/loop_frozen.sp build/stim/noise_frozen.sp
+
+build/stim/%.sp: tenpull/schedule.py tenpull/stimulus.py
+	$(PYTHON) -m tenpull.stimulus build/stim $*
+
+build/stim/%_frozen.sp: tenpull/frozen.py tenpull/schedule.py
+	$(PYTHON) -m tenpull.frozen build/stim $*
+
+# the stage at the typical corner, both modes
+stage: setup all
+	signoff sim $(CONFIG) transfer --corner tt
+	signoff sim $(CONFIG) settle --corner tt
+
+sim: setup all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

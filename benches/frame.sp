@@ -1,0 +1,32 @@
+* common testbench frame: supplies, references, mode, reset, next stage
+
+.param per = {mode > 0.5 ? 100n : 400n}
+.param ramp = 200n
+
+vsupply vdd_drive 0 pwl(0 0 {ramp} {vdd})
+rsupply vdd_drive vdd 0.1
+
+vrefp vrefp_drive 0 pwl(0 0 {ramp} {vrefp})
+rrefp vrefp_drive vrefp 10
+vrefn vrefn_drive 0 pwl(0 0 {ramp} {vrefn})
+rrefn vrefn_drive vrefn 10
+
+vmode mode_drive 0 pwl(0 0 {ramp} {mode*vdd})
+rmode mode_drive mode 50
+
+* reset held for the first four clock cycles
+vreset reset_drive 0 pwl(0 0 {4*per} 0 {4*per+200p} {vdd})
+rreset reset_drive rst_n 50
+
+
+* next stage on its own supply, so that the stage power excludes it; it tracks on
+* the stage's own hold phase, as a pipeline shares its phases, and releases its
+* bottom plates just before the clock rises
+vsupply_next vddn 0 pwl(0 0 {ramp} {vdd})
+vcm_next vcmn_drive 0 pwl(0 0 {ramp} 0.6)
+rcm_next vcmn_drive vcmn 10
+xnext vddn 0 xdut.xcore.phi2 xdut.xcore.phi2_b next_early voutp voutn vcmn nextstage
+
+* the clock period as a node, for control scripts
+vperiod period_node 0 {per}
+rperiod period_node 0 1meg

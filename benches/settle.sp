@@ -1,0 +1,19 @@
+tenpull settling testbench
+* full-scale steps of both signs, each after a conversion of the opposite sign,
+* and each repeated with a 2 us hold for its final value
+.include spice/tenpull.sp
+.include benches/nextstage.sp
+.include benches/frame.sp
+.include build/stim/settle.sp
+xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
+
+.options klu
+.tran 0.05n {tstop} 0 {per/100} uic
+.save v(voutp) v(voutn) v(xdut.xcore.phi2)
+
+.control
+set num_threads=1
+run
+write settle.raw
+.endc
+.end

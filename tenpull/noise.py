@@ -1,0 +1,52 @@
+"""Input-referred sampled noise, an estimate from .noise at two frozen states.
+
+The hold-state output noise reaches the input through the closed-loop gain
+of 4. The track-state noise on the summing nodes is frozen when the top-plate
+switches open, and reaches the input scaled by the summing-node capacitance
+over CS, which is CF/CS over the measured feedback factor.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tenpull import loop, measure, raw
+
+GAIN = 4.0
+CF_OVER_CS = 0.25
+
+
+def figures(folder):
+    hold = raw.load(folder / "noise_hold.raw", ["frequency", "onoise_spectrum"])
+    track = raw.load(folder / "noise_track.raw", ["frequency", "onoise_spectrum"])
+    voltage = raw.load(folder / "noise_dm_v.raw", loop.probes("dm"))
+    current = raw.load(folder / "noise_dm_i.raw", loop.probes("dm"))
+    beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage)
+    if not 0 < beta < 1:
+        raise ValueError(f"feedback factor {beta:.4g} is out of range")
+    hold_rms = measure.noise_rms(hold["frequency"], np.abs(hold["onoise_spectrum"])) / GAIN
+    track_rms = measure.noise_rms(track["frequency"], np.abs(track["onoise_spectrum"])) * CF_OVER_CS / beta
+    print(f"* feedback factor {beta:.4f}")
+    return {
+        "noise_uv": 1e6 * float(np.hypot(hold_rms, track_rms)),
+        "hold_uv": 1e6 * hold_rms,
+        "track_uv": 1e6 * track_rms,
+    }
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        values = figures(folder)
+    except (raw.RawError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

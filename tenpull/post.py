@@ -1,0 +1,184 @@
+"""Figures of the transient testbenches, printed as "name = value" lines.
+
+Run after a testbench deck, in its run folder ($SIGNOFF_DIR), with the
+corner and mode in the environment as signoff sets them.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tenpull import measure, raw, schedule
+
+HELD = ("v(xnext.tp)", "v(xnext.bp)", "v(xnext.tn)", "v(xnext.bn)")
+LEVEL_SHIFTS = (
+    ("v(xdut.xcore.xota.gp1p)", "v(xdut.sumn)"),
+    ("v(xdut.xcore.xota.gp1n)", "v(xdut.sump)"),
+    ("v(xdut.xcore.xota.gp2p)", "v(xdut.xcore.xota.x1p)"),
+    ("v(xdut.xcore.xota.gp2n)", "v(xdut.xcore.xota.x1n)"),
+    ("v(xdut.xcore.xota.gc1)", "v(xdut.cmfb1)"),
+    ("v(xdut.xcore.xota.gc2)", "v(xdut.cmfb2)"),
+)
+
+
+class Run:
+    def __init__(self, bench, folder=None, environ=None):
+        environ = os.environ if environ is None else environ
+        self.bench = bench
+        self.folder = Path(folder or environ.get("SIGNOFF_DIR") or ".")
+        self.mode = int(float(require(environ, "SIGNOFF_MODE")))
+        self.vdd = float(require(environ, "SIGNOFF_VDD"))
+        self.vref = float(require(environ, "SIGNOFF_VREFP")) - float(require(environ, "SIGNOFF_VREFN"))
+        self.period = schedule.period(self.mode)
+        self.timeline = schedule.cycles(schedule.SCHEDULES[bench]())
+
+    def load(self, names):
+        return raw.load(self.folder / f"{self.bench}.raw", ("time",) + tuple(names))
+
+    def at(self, time):
+        return time.value(self.period)
+
+    def measured(self):
+        return [c for c in self.timeline if c.conversion is not None and c.conversion.label != "warmup"]
+
+
+def require(environ, name):
+    value = environ.get(name)
+    if value in (None, ""):
+        raise SystemExit(f"post: {name} is not set")
+    return value
+
+
+def held_values(run, data, cycles):
+    """Residues as the next stage holds them, one for each cycle given."""
+    times = np.array([run.at(schedule.held_time(run.timeline, c.index)) for c in cycles])
+    tp, bp, tn, bn = (measure.sample(data["time"], data[name], times) for name in HELD)
+    return (tp - bp) - (tn - bn)
+
+
+def held_residues(run, data, cycles):
+    labels = [c.conversion.label for c in cycles]
+    if len(set(labels)) != len(labels):
+        raise ValueError("held residues need one label for each cycle")
+    return dict(zip(labels, held_values(run, data, cycles)))
+
+
+def mean_power_mw(run, data, first, last):
+    start = run.at(first.rise)
+    stop = run.at(last.end)
+    return 1e3 * measure.mean_power(data["time"], data["v(vdd)"], data["i(vsupply)"], start, stop)
+
+
+def transfer(run):
+    data = run.load(HELD)
+    cycles = run.measured()
+    held = held_residues(run, data, cycles)
+    ideal = {c.conversion.label: schedule.ideal_residue(c.conversion.vin, c.conversion.code, run.vref) for c in cycles}
+    label, error = measure.max_error(held, ideal)
+    print(f"* worst level {label}: held {held[label]:.5f} V, ideal {ideal[label]:.5f} V")
+    return {"err_mv": 1e3 * error}
+
+
+def phase_edge(time, phase, threshold, after):
+    index = np.nonzero((time[1:] >= after) & (phase[:-1] < threshold) & (phase[1:] >= threshold))[0]
+    if index.size == 0:
+        raise ValueError(f"phi2 never rises after {after * 1e9:.1f} ns")
+    i = index[0]
+    return time[i] + (threshold - phase[i]) * (time[i + 1] - time[i]) / (phase[i + 1] - phase[i])
+
+
+def settle(run):
+    data = run.load(("v(voutp)", "v(voutn)", "v(xdut.xcore.phi2)"))
+    time = data["time"]
+    residue = data["v(voutp)"] - data["v(voutn)"]
+    results = {}
+    for name in ("rise", "fall"):
+        step = schedule.labelled(run.timeline, name)
+        final_cycle = schedule.labelled(run.timeline, f"{name}_final")
+        # the next stage releases its bottom plates 0.3 ns before the clock rises
+        final = float(measure.sample(time, residue, run.at(final_cycle.end) - 2e-9))
+        start = phase_edge(time, data["v(xdut.xcore.phi2)"], run.vdd / 2, run.at(step.fall))
+        try:
+            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(step.end) - 1e-9)
+        except ValueError:
+            # not settled within the hold: time the identical step of the stretched cycle
+            start = phase_edge(time, data["v(xdut.xcore.phi2)"], run.vdd / 2, run.at(final_cycle.fall))
+            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(final_cycle.end) - 2e-9)
+            print(f"* {name}: not settled within the hold, timed on the 2 us hold")
+        results[name] = settled * 1e9
+        print(f"* {name}: final {final:.5f} V")
+    label, worst = measure.worst(results)
+    print(f"* worse polarity: {label}")
+    return {"settle_ns": worst, "rise_ns": results["rise"], "fall_ns": results["fall"]}
+
+
+def startup(run):
+    names = sorted({node for pair in LEVEL_SHIFTS for node in pair})
+    data = run.load(names + list(HELD))
+    time = data["time"]
+    cycles = [c for c in run.timeline if c.conversion is not None]
+    # level shifts read at the end of each sample phase, after their refresh
+    moments = np.array([run.at(c.fall) - 1e-9 for c in cycles])
+    ls_first = 0
+    for gate, source in LEVEL_SHIFTS:
+        shift = measure.sample(time, data[gate] - data[source], moments)
+        final = shift[-1]
+        ls_first = max(ls_first, measure.first_settled(shift, final, 0.05 * abs(final)))
+    values = held_values(run, data, cycles)
+    res_first = measure.first_settled(values, values[-1], 1e-3)
+    print(f"* settled residue {values[-1]:.5f} V")
+    return {"ls_cycles": ls_first + 1, "res_cycles": res_first + 1}
+
+
+def clgain(run):
+    data = run.load(HELD + ("v(vdd)", "i(vsupply)"))
+    cycles = run.measured()
+    held = held_residues(run, data, cycles)
+    plus = schedule.labelled(run.timeline, "plus1").conversion
+    minus = schedule.labelled(run.timeline, "minus1").conversion
+    gain = (held["plus1"] - held["minus1"]) / (plus.vin - minus.vin)
+    print(f"* gain {gain:.5f}")
+    return {
+        "gain_err_pct": 100 * abs(gain / 4 - 1),
+        "power_mw": mean_power_mw(run, data, cycles[0], cycles[-1]),
+    }
+
+
+def power(run):
+    data = run.load(("v(vdd)", "i(vsupply)"))
+    cycles = run.measured()
+    return {"power_mw": mean_power_mw(run, data, cycles[0], cycles[-1])}
+
+
+FIGURES = {
+    "transfer": transfer,
+    "settle": settle,
+    "startup": startup,
+    "clgain": clgain,
+    "power": power,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        raise SystemExit(f"usage: python3 -m tenpull.post {{{','.join(FIGURES)}}}")
+    bench = argv[0]
+    try:
+        figures = FIGURES[bench](Run(bench))
+    except (raw.RawError, ValueError, KeyError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"post {bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+import re
+
+import numpy as np
+import pytest
+
+from tenpull import schedule, stimulus
+
+
+def evaluate(points, period, vdd):
+    times = []
+    values = []
+    for time, value in points:
+        times.append(time.value(period))
+        values.append(float(eval(value.strip("{}"), {"vdd": vdd})))
+    return np.array(times), np.array(values)
+
+
+def level_at(points, t, period=100e-9, vdd=1.8):
+    times, values = evaluate(points, period, vdd)
+    return float(np.interp(t, times, values))
+
+
+def test_ideal_residue_spans_one_volt():
+    assert schedule.ideal_residue(-1.0, 0) == pytest.approx(-1.0)
+    assert schedule.ideal_residue(1.0, 6) == pytest.approx(1.0)
+    assert schedule.ideal_residue(0.125, 3) == pytest.approx(0.5)
+    assert schedule.ideal_residue(0.125, 4) == pytest.approx(-0.5)
+
+
+def test_code_thresholds():
+    assert [schedule.code_for(v) for v in (-0.9, -0.5, -0.2, 0.0, 0.2, 0.5, 0.9)] == list(range(7))
+    assert schedule.thermometer(0) == [0] * 6
+    assert schedule.thermometer(4) == [1, 1, 1, 1, 0, 0]
+
+
+def test_transfer_residues_stay_in_range_and_alternate():
+    measured = [c for c in schedule.transfer() if c.label != "warmup"]
+    assert len(measured) == 23
+    residues = [schedule.ideal_residue(c.vin, c.code) for c in measured]
+    assert max(abs(r) for r in residues) == pytest.approx(1.0)
+    signs = [r >= 0 for r in residues]
+    assert sum(a != b for a, b in zip(signs, signs[1:])) >= 10
+
+
+def test_settle_steps_follow_the_opposite_sign():
+    conversions = schedule.settle()
+    for name in ("rise", "fall"):
+        for label in (name, f"{name}_final"):
+            index = next(i for i, c in enumerate(conversions) if c.label == label)
+            here = schedule.ideal_residue(conversions[index].vin, conversions[index].code)
+            before = schedule.ideal_residue(conversions[index - 1].vin, conversions[index - 1].code)
+            assert abs(here) == pytest.approx(1.0)
+            assert here == pytest.approx(-before)
+    final = next(c for c in conversions if c.label == "rise_final")
+    assert final.hold == pytest.approx(2e-6)
+
+
+def test_stretched_hold_moves_later_cycles():
+    timeline = schedule.cycles(schedule.settle())
+    cycle = schedule.labelled(timeline, "rise_final")
+    period = 100e-9
+    assert cycle.end.value(period) - cycle.fall.value(period) == pytest.approx(2e-6)
+    following = timeline[cycle.index + 1]
+    assert following.rise == cycle.end
+
+
+def test_code_is_valid_only_in_its_window():
+    timeline = schedule.cycles(schedule.transfer())
+    waves = stimulus.code_waves(timeline)
+    period = 100e-9
+    for cycle, following in zip(timeline[30:40], timeline[31:41]):
+        bits = schedule.thermometer(cycle.conversion.code)
+        inside = cycle.fall.value(period) + 0.6e-9
+        late = following.rise.value(period) + 0.3e-9
+        for wave, bit in zip(waves, bits):
+            assert level_at(wave.points, inside) == pytest.approx(1.8 * bit)
+            assert level_at(wave.points, late) == pytest.approx(1.8 * (1 - bit))
+
+
+def test_input_is_steady_through_each_sample_phase():
+    timeline = schedule.cycles(schedule.transfer())
+    plus, minus = stimulus.input_waves(timeline)
+    period = 400e-9
+    for cycle in timeline[29:52]:
+        for t in (cycle.rise.value(period), cycle.fall.value(period) - 1e-12):
+            difference = level_at(plus.points, t, period) - level_at(minus.points, t, period)
+            assert difference == pytest.approx(cycle.conversion.vin)
+
+
+def test_deck_times_increase():
+    for bench in schedule.SCHEDULES:
+        text = stimulus.deck_text(bench)
+        for source in re.findall(r"pwl\((.*?)\)", text, re.S):
+            tokens = re.sub(r"^\+", " ", source, flags=re.M).split()
+            times = []
+            for time in tokens[0::2]:
+                cycles, seconds = re.fullmatch(r"\{(\S+)\*per\+(\S+)\}", time).groups()
+                times.append(float(cycles) * 100e-9 + float(seconds))
+            assert all(b > a for a, b in zip(times, times[1:])), bench

@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure met while the stage was designed, with its cause and the fix now in the design.
+
+## Bias and preset
+
+**Slow bias lines spoiled the preset.** Bias lines decoupled with 10 pF and fed with 15 uA settled in about 0.5 us, so the level shifts were preset from wrong references. The common-mode loop latched with the stage 1 control node below ground and the summing nodes near 1.1 V for about 20 cycles. The decoupling is now 1 pF for each 10 uA line (2 pF on vcmi), so every line settles within the preset.
+
+**A diode cascode bias put the input devices in triode.** A single diode for vcn left the stage 1 NMOS input drain near 0 V and stage 1 ran to a rail. The cascode gates now come from a cascode replica stacked on a triode device, which holds the input drains near 0.2 V (NMOS) and 0.25 V (PMOS).
+
+**A direct preset of the CMFB sense capacitors fought the stage.** With each CMFB control node pinned at its nominal voltage, the stage common mode was open loop. The stage 1 outputs went to 0.2 V and the outputs to 0.02 V and 1.65 V, and the sense capacitors stored a 0.5 V error that took about 25 cycles to refresh away. The same preset pushed stage current into vbn2 and vcmo. Now the preset sets both plates of CLS1, only the PMOS-gate plate of CLS2 and of the CM-pair level shifts, and leaves the sense capacitors on their normal refresh.
+
+**The start-up device failed the model checks at ss.** A pfet of W/L 0.42/20 fails the BSIM4 parameter check at the ss corner (negative Pclm) and ngspice aborts. The device is now 0.42/10.
+
+## Amplifier
+
+**The output shorts failed at ss_cold.** Built from a 4 um nfet_01v8 and a pfet_01v8 transmission gate, they could not hold the outputs together at 1.7 V and -20 C with the outputs near 0.85 V. About 0.18 V of the previous residue stayed on CF, and a 1 V residue read 0.82 V. The shorts are now LVT devices.
+
+**The common-mode loop through CF sat close to its limit.** With CM pairs of 60 uA and 200 uA and sense capacitors of three units, the loop gain was 0.41 at tt and the hold output common mode sat 100 mV low at ss_cold. The CM pairs now carry 90 uA and 250 uA with sense capacitors of six units, and the loop gain is about 0.2.
+
+**Compensation.** With Cc of 0.5 pF a side, settling at ss_cold took 36 ns (a closed-loop time constant of 5.3 ns). With 0.25 pF the step overshot by 7% once the sense capacitors had grown. Cc is 0.375 pF a side, with at most 0.3% overshoot (ff_hot).
+
+**A residue offset followed the preset.** When the preset ended at the end of a hold phase, the summing nodes were still settling through two 0.5 um refresh switches (RC about 25 ns). The error was stored on CLS1 and showed as a residue offset of 40 mV at tt and 150 mV at ss_cold, decaying by 0.76 a cycle. The CLS1 refresh switches are now 1.5 um wide.
+
+## Clock generator, sampler and CDAC
+
+**Standard-threshold transmission gates had a dead zone at mid supply.** A W 8/16 gate measured 0.8 kohm at 0.9 to 1.0 V at tt and 13 kohm at ss, -20 C, because body effect pushes both thresholds to about vdd/2 at 1.7 V. The input switches, the bottom-plate short and the CDAC phi1 shorts are now LVT devices.
+
+**The non-overlap was too short at ff.** With L = 0.5 delay inverters it was 0.67 ns at ff, -20 C. The delay inverters are now L = 1.0, for at least 1.6 ns at every corner.
+
+**The clock-to-phase delay was long.** With the delay in the forward path, phi2 rose 4.0 to 6.9 ns after the clock fell. The delay now sits in the feedback path of the cross-coupled gates, leaving two stages only for the phi1e lead, and the delay is 3.0 to 5.1 ns.
+
+**The sampler's SFDR was 67.8 dB at ss, -20 C** with a 20/40 input switch. Widening the NMOS to 40 raised it to 72.7 dB.
+
+## Testbenches
+
+**KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU.
+
+**A broken CMFB loop read as positive feedback.** Opening one CMFB leaves the CF common-mode loop without that stage's control, so its gain is far above one and the return ratio of the opened CMFB starts near -5. The margin of such a loop is taken as the angle between the return ratio and -1 at the crossover, where the Nyquist plot of an open-loop unstable loop must keep its distance.
+
+**The next stage started tracking at the clock fall.** Driven by bench phases, the next-stage sampler connected to the outputs while they were still shorted and the summing nodes still held by phi1e. Its charge from the previous residue reached the summing nodes through CF just as phi1e opened, and each residue carried about 1% of the one before (9.7 mV of error at ff_hot). The next stage now tracks on the stage's own phi2, as a pipeline shares its phases.
+
+**The next-stage bottom-plate switch did not conduct at ss.** An nfet_01v8 switching the bottom plates to 0.85 V is held off by body effect at 1.7 V and -20 C, so the next stage tracked only part of each residue (34% of the previous one remained, 320 mV of error). The switch is an LVT device and returns the bottom plates to 0.6 V, below mid supply as the stage's own vcmi is.
+
+**A unity common-mode tie made the loop operating point jump.** The loop testbench first tied each summing node for DC to its own output with a gain of one, which closes a positive common-mode loop much stronger than the one CF makes. At ss_cold in monitor mode the operating point at -1 V of residue settled 0.48 V from the transient. The summing nodes now follow only the differential output.
