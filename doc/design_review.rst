@@ -20,8 +20,10 @@ the reason for none, and the testbench, row or test that covers it.
        Small CMFB pairs give each stage a common-mode gain near 5, so the loop
        gain is about +5 and the outputs run to a rail in every hold phase.
      - high
-     - Each CMFB acts with at least 0.65 of its stage's input gm, so the loop
-       gain stays at or below 0.5.
+     - Each CMFB acts through an NMOS and a level-shifted PMOS common-mode
+       pair, 1.5 times the stage 1 input current and equal to the stage 2
+       current, with sense capacitors of six units, so it acts with more
+       than 0.65 of its stage's input gm and the loop gain is about 0.2.
      - Row cm_loop_gain (loop testbench, common-mode break at the amplifier
        inputs) and row cm_phase_margin with the CF path closed.
    * - R2
@@ -53,8 +55,10 @@ the reason for none, and the testbench, row or test that covers it.
      - high
      - The held nodes are tied through 1 GH inductors to sources that follow
        their coupled node for DC, offset by the transient difference. The
-       testbench fails where a tied or observed node lies more than 1 mV
-       from its transient value.
+       summing nodes follow only the differential output, because a
+       common-mode tie of unity gain closes a positive loop and the
+       operating point jumps. The testbench fails where a tied or observed
+       node lies more than 1 mV from its transient value.
      - Loop testbench (figure op_error_mv), tests in tests/test_loop.py on a
        loop with a known return ratio.
    * - R6
@@ -81,9 +85,13 @@ the reason for none, and the testbench, row or test that covers it.
      - The start-up count left out the PMOS gate on the refreshed node and the
        bias start, and a long supply ramp would hide both.
      - medium
-     - Refresh capacitor of one third of CLS, a preset from the references
-       while reset is asserted, a fixed 200 ns ramp with cycles counted from
-       its start, and every other testbench measuring after cycle 30.
+     - Refresh capacitor of one third of CLS, a preset while reset is
+       asserted, a fixed 200 ns ramp with cycles counted from its start, and
+       every other testbench measuring after cycle 30. The preset sets both
+       plates of CLS1 and the PMOS-gate plate of every other level shift from
+       the references. It leaves the CMFB sense capacitors on their normal
+       refresh, because pinning the CMFB control nodes opens the common-mode
+       loops and the stages run to the rails.
      - Rows startup_level_shift and startup_residue (startup testbench).
        The bias start-up alone with a 100 us ramp is not built yet.
    * - R10

@@ -7,12 +7,10 @@ operating point reproduces the transient state and every capacitive path is
 still open at the frequencies of interest.
 """
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from tenpull import schedule
+from tenpull import schedule, stimulus
 
 TIE_HENRIES = 1e9
 AC_SWEEP = "dec 20 1e4 1e10"
@@ -242,14 +240,7 @@ def deck_text(bench):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("outdir", type=Path)
-    parser.add_argument("benches", nargs="*", default=["loop", "noise"])
-    args = parser.parse_args(argv)
-    args.outdir.mkdir(parents=True, exist_ok=True)
-    for bench in args.benches:
-        (args.outdir / f"{bench}_frozen.sp").write_text(deck_text(bench))
-    return 0
+    return stimulus.write_decks(argv, __doc__.splitlines()[0], ["loop", "noise"], deck_text, "_frozen")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tenpull import frozen, measure, raw, schedule
+from tenpull import frozen, measure, post, raw, schedule
 
 OP_LIMIT = 1e-3
 CF_OVER_CS = 0.25
@@ -115,18 +115,8 @@ def figures(folder, mode):
 
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    mode = os.environ.get("SIGNOFF_MODE")
-    if mode is None:
-        print("loop: SIGNOFF_MODE is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(folder, int(float(mode)))
-    except (raw.RawError, ValueError, KeyError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    mode = int(float(post.require(os.environ, "SIGNOFF_MODE")))
+    return post.report("loop", lambda: figures(folder, mode))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tenpull import loop, measure, raw
+from tenpull import loop, measure, post, raw
 
 GAIN = 4.0
 CF_OVER_CS = 0.25
@@ -38,14 +38,7 @@ def figures(folder):
 
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    try:
-        values = figures(folder)
-    except (raw.RawError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("noise", lambda: figures(folder))
 
 
 if __name__ == "__main__":

@@ -162,22 +162,27 @@ FIGURES = {
 }
 
 
+def report(tag, compute):
+    """Print the figures that compute returns, or say why there are none and fail."""
+    try:
+        figures = compute()
+    except (raw.RawError, ValueError, KeyError) as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{tag}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in FIGURES:
         raise SystemExit(f"usage: python3 -m tenpull.post {{{','.join(FIGURES)}}}")
     bench = argv[0]
-    try:
-        figures = FIGURES[bench](Run(bench))
-    except (raw.RawError, ValueError, KeyError) as error:
-        print(f"post {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"post {bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"post {bench}", lambda: FIGURES[bench](Run(bench)))
 
 
 if __name__ == "__main__":

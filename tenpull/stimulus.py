@@ -103,15 +103,20 @@ def deck_text(bench):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def write_decks(argv, description, benches, text, suffix):
+    """Command line of the stimulus writers: an output folder and the benches to write."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("outdir", type=Path)
-    parser.add_argument("benches", nargs="*", default=sorted(schedule.SCHEDULES))
+    parser.add_argument("benches", nargs="*", default=benches)
     args = parser.parse_args(argv)
     args.outdir.mkdir(parents=True, exist_ok=True)
     for bench in args.benches:
-        (args.outdir / f"{bench}.sp").write_text(deck_text(bench))
+        (args.outdir / f"{bench}{suffix}.sp").write_text(text(bench))
     return 0
+
+
+def main(argv=None):
+    return write_decks(argv, __doc__, sorted(schedule.SCHEDULES), deck_text, "")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tenpull import frozen, loop, measure, raw
+from tenpull import loop, measure, raw
 
 CASES = Path(__file__).parent / "cases"
 

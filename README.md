@@ -32,7 +32,32 @@ The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpul
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/tenpull.toml` of 2026-12-19 on the schematics with junction areas and estimated wire loads (no layout is drawn yet). Each row gives the worst value over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and the corner and mode where it occurs.
+
+| Row | Limit | Worst | Where | Source |
+| --- | --- | --- | --- | --- |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 16.6 ns | ss_hot, imaging | schematic |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 73.1 ns | ss_cold, monitor | schematic |
+| phase_margin, differential loop | at least 55 deg | 72.9 deg | ff_hot, imaging | schematic |
+| cm_phase_margin, weaker CMFB loop | at least 55 deg | 82.8 deg | ff_hot, imaging | schematic |
+| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.215 | ff_cold, monitor | schematic |
+| dc_gain, open-loop gain at -1 V, 0 and +1 V of residue | at least 66 dB | 77.7 dB | ss_cold, monitor | schematic |
+| startup_level_shift | at most 40 cycles | 26 cycles | ss_hot, imaging | schematic |
+| startup_residue | at most 40 cycles | 10 cycles | ss_cold, imaging | schematic |
+| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.24% | tt, imaging, sample 10 | schematic |
+| power_img | at most 4 mW | 2.19 mW | tt, imaging | schematic |
+| power_mon | at most 1.2 mW | 0.569 mW | tt, monitor | schematic |
+| function_tt, residue error over all seven levels | at most 10 mV | 2.08 mV | tt, monitor | schematic |
+| function | at most 10 mV | 2.61 mV | ff_hot, imaging | schematic |
+| model_agreement | at most 2 mV | not built | | |
+| logic_bench, logic_reset | 0 | not built | | |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | |
+| noise (stretch), an estimate from .noise | at most 200 uV | 402 uV, missed | ff_hot, imaging | schematic |
+| sfdr (stretch) | at least 70 dB | not built | | |
+| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.42 mW | tt, imaging, sample 5 | schematic |
+| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.633 mW | tt, monitor, sample 5 | schematic |
+
+At the typical corner the common-mode loop through CF has a DC gain of 0.189 in imaging mode and 0.200 in monitor mode, the feedback factor measured at the frozen hold state is 0.114, and the phase margin is 75.7 degrees. The noise estimate splits into about 290 uV from the hold phase and 230 uV frozen at the end of the track phase (tt, imaging). It integrates the .noise output from 1 kHz, so the flicker noise that the reset of every cycle would remove is counted in full, and it misses its stretch limit by a factor of two.
 
 ## Use
 
@@ -61,7 +86,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-SIMULATION_TIME
+The whole `signoff run` took 22.8 minutes of wall time on 8 cores, 172 CPU-minutes for about 3,100 simulated clock cycles (about 3.3 s of CPU time per cycle, the loop and noise analyses included). The transfer testbench alone runs at 1.7 s of CPU time per cycle on an idle core (ff_hot, imaging). CI adds about two minutes for packages, netlists and the unit tests.
 
 ## Documents
 
