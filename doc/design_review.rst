@@ -130,9 +130,14 @@ the reason for none, and the testbench, row or test that covers it.
        with this rule.
    * - S3
      - The next-stage capacitor keeps the previous residue. A measured step
-       that follows a conversion of the same sign starts partly charged and
-       settles early.
+       that follows a conversion of the same sign was thought to start partly
+       charged and settle early, hiding the slower case after an opposite
+       sign.
      - medium
-     - Every measured step, and its stretched repeat, follows a full-scale
-       conversion of the opposite sign.
-     - Settle testbench schedule, test_settle_steps_follow_the_opposite_sign.
+     - Every measured step follows a full-scale conversion of the opposite
+       sign, and is measured again after one of its own sign. In the settle
+       testbench at tt the same-sign predecessor turned out the slower one
+       for this stage (12.4 ns against 11.7 ns in imaging mode, 51.4 ns
+       against 50.7 ns in monitor mode), so the testbench reports the worse
+       of the two.
+     - Settle testbench schedule, test_settle_steps_follow_both_signs.

@@ -94,25 +94,30 @@ def settle(run):
     data = run.load(("v(voutp)", "v(voutn)", "v(xdut.xcore.phi2)"))
     time = data["time"]
     residue = data["v(voutp)"] - data["v(voutn)"]
+    phase = data["v(xdut.xcore.phi2)"]
     results = {}
     for name in ("rise", "fall"):
-        step = schedule.labelled(run.timeline, name)
         final_cycle = schedule.labelled(run.timeline, f"{name}_final")
-        # the next stage releases its bottom plates 0.3 ns before the clock rises
         final = float(measure.sample(time, residue, run.at(final_cycle.end) - 2e-9))
-        start = phase_edge(time, data["v(xdut.xcore.phi2)"], run.vdd / 2, run.at(step.fall))
-        try:
-            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(step.end) - 1e-9)
-        except ValueError:
-            # not settled within the hold: time the identical step of the stretched cycle
-            start = phase_edge(time, data["v(xdut.xcore.phi2)"], run.vdd / 2, run.at(final_cycle.fall))
-            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(final_cycle.end) - 2e-9)
-            print(f"* {name}: not settled within the hold, timed on the 2 us hold")
-        results[name] = settled * 1e9
         print(f"* {name}: final {final:.5f} V")
+        for label in (name, f"{name}_same"):
+            step = schedule.labelled(run.timeline, label)
+            start = phase_edge(time, phase, run.vdd / 2, run.at(step.fall))
+            # the window closes before the next stage releases its bottom plates
+            try:
+                settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(step.end) - 1e-9)
+            except ValueError:
+                if label != name:
+                    raise
+                # not settled within the hold: time the same step in the stretched cycle,
+                # which follows a conversion of the opposite sign as this one does
+                start = phase_edge(time, phase, run.vdd / 2, run.at(final_cycle.fall))
+                settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(final_cycle.end) - 2e-9)
+                print(f"* {label}: not settled within the hold, timed on the 2 us hold")
+            results[label] = settled * 1e9
     label, worst = measure.worst(results)
-    print(f"* worse polarity: {label}")
-    return {"settle_ns": worst, "rise_ns": results["rise"], "fall_ns": results["fall"]}
+    print(f"* worst step: {label}")
+    return {"settle_ns": worst} | {f"{key}_ns": value for key, value in results.items()}
 
 
 def startup(run):

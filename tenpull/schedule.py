@@ -91,7 +91,9 @@ def settle():
     steps = []
     for name, step, opposite in (("rise", high, low), ("fall", low, high)):
         steps.append(Conversion(opposite.vin, opposite.code, label=f"{name}_before"))
-        steps.append(Conversion(step.vin, step.code, label=f"{name}"))
+        steps.append(Conversion(step.vin, step.code, label=name))
+        # the same step again, after one of its own sign
+        steps.append(Conversion(step.vin, step.code, label=f"{name}_same"))
         steps.append(Conversion(opposite.vin, opposite.code, label=f"{name}_before_final"))
         steps.append(Conversion(step.vin, step.code, hold=STRETCHED_HOLD, label=f"{name}_final"))
     return warmup() + steps

@@ -25,7 +25,7 @@ def settle_waves(run, taus):
         phase[inside] = 1.8
         label = cycle.conversion.label
         target = schedule.ideal_residue(cycle.conversion.vin, cycle.conversion.code)
-        tau = taus.get(label.replace("_final", ""), 2e-9)
+        tau = taus.get(label.split("_")[0], 2e-9)
         residue[inside] = target * (1 - np.exp(-(time[inside] - start) / tau))
     return {"time": time, "v(voutp)": 0.9 + residue / 2, "v(voutn)": 0.9 - residue / 2, "v(xdut.xcore.phi2)": phase}
 

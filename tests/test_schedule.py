@@ -42,15 +42,17 @@ def test_transfer_residues_stay_in_range_and_alternate():
     assert sum(a != b for a, b in zip(signs, signs[1:])) >= 10
 
 
-def test_settle_steps_follow_the_opposite_sign():
+def test_settle_steps_follow_both_signs():
     conversions = schedule.settle()
+
+    def residue(index):
+        return schedule.ideal_residue(conversions[index].vin, conversions[index].code)
+
     for name in ("rise", "fall"):
-        for label in (name, f"{name}_final"):
+        for label, sign in ((name, -1), (f"{name}_same", 1), (f"{name}_final", -1)):
             index = next(i for i, c in enumerate(conversions) if c.label == label)
-            here = schedule.ideal_residue(conversions[index].vin, conversions[index].code)
-            before = schedule.ideal_residue(conversions[index - 1].vin, conversions[index - 1].code)
-            assert abs(here) == pytest.approx(1.0)
-            assert here == pytest.approx(-before)
+            assert abs(residue(index)) == pytest.approx(1.0)
+            assert residue(index - 1) == pytest.approx(sign * residue(index))
     final = next(c for c in conversions if c.label == "rise_final")
     assert final.hold == pytest.approx(2e-6)
 

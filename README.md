@@ -57,7 +57,7 @@ All figures below come from one `signoff run signoff/tenpull.toml` of 2026-12-19
 | clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.42 mW | tt, imaging, sample 5 | schematic |
 | clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.633 mW | tt, monitor, sample 5 | schematic |
 
-At the typical corner the common-mode loop through CF has a DC gain of 0.189 in imaging mode and 0.200 in monitor mode, the feedback factor measured at the frozen hold state is 0.114, and the phase margin is 75.7 degrees. The noise estimate splits into about 290 uV from the hold phase and 230 uV frozen at the end of the track phase (tt, imaging). It integrates the .noise output from 1 kHz, so the flicker noise that the reset of every cycle would remove is counted in full, and it misses its stretch limit by a factor of two.
+At the typical corner the common-mode loop through CF has a DC gain of 0.189 in imaging mode and 0.200 in monitor mode, the feedback factor measured at the frozen hold state is 0.114, and the phase margin is 75.7 degrees. The noise estimate splits into about 290 uV from the hold phase and 230 uV frozen at the end of the track phase (tt, imaging). It integrates the .noise output from 1 kHz to 10 GHz and misses its stretch limit by a factor of two. A larger Cc with gm1 raised to match would lower the hold-phase share.
 
 ## Use
 
@@ -77,7 +77,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 | Testbench | Method | Figures |
 | --- | --- | --- |
 | transfer | 23 conversions: every level at the centre and both edges of its code range, and full scale at both ends, read as the next stage holds them | err_mv |
-| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign, timed from phi2 rising against the residue after a 2 us hold | settle_ns |
+| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and again after one of its own sign, timed from phi2 rising against the residue after a 2 us hold | settle_ns |
 | loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
 | startup | 60 cycles from the supply ramp | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
