@@ -18,7 +18,6 @@ rmode mode_drive mode 50
 vreset reset_drive 0 pwl(0 0 {4*per} 0 {4*per+200p} {vdd})
 rreset reset_drive rst_n 50
 
-
 * next stage on its own supply, so that the stage power excludes it; it tracks on
 * the stage's own hold phase, as a pipeline shares its phases, and releases its
 * bottom plates just before the clock rises

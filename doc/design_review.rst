@@ -135,9 +135,12 @@ the reason for none, and the testbench, row or test that covers it.
        sign.
      - medium
      - Every measured step follows a full-scale conversion of the opposite
-       sign, and is measured again after one of its own sign. In the settle
-       testbench at tt the same-sign predecessor turned out the slower one
-       for this stage (12.4 ns against 11.7 ns in imaging mode, 51.4 ns
-       against 50.7 ns in monitor mode), so the testbench reports the worse
-       of the two.
+       sign, and is measured again after one of its own sign, each against a
+       2 us repeat with the same history. In the settle testbench at tt the
+       same-sign predecessor turned out the slower one for this stage (12.4
+       ns against 11.7 ns in imaging mode, 51.4 ns against 50.7 ns in monitor
+       mode), so the testbench reports the worse of the two. At ss_cold in
+       imaging mode the held residue keeps about 0.2% of the previous one
+       (0.99985 V after +1 V, 0.99551 V after -1 V), which the transfer
+       testbench sees as part of its error.
      - Settle testbench schedule, test_settle_steps_follow_both_signs.

@@ -96,25 +96,21 @@ def settle(run):
     residue = data["v(voutp)"] - data["v(voutn)"]
     phase = data["v(xdut.xcore.phi2)"]
     results = {}
-    for name in ("rise", "fall"):
-        final_cycle = schedule.labelled(run.timeline, f"{name}_final")
-        final = float(measure.sample(time, residue, run.at(final_cycle.end) - 2e-9))
-        print(f"* {name}: final {final:.5f} V")
-        for label in (name, f"{name}_same"):
-            step = schedule.labelled(run.timeline, label)
-            start = phase_edge(time, phase, run.vdd / 2, run.at(step.fall))
-            # the window closes before the next stage releases its bottom plates
-            try:
-                settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(step.end) - 1e-9)
-            except ValueError:
-                if label != name:
-                    raise
-                # not settled within the hold: time the same step in the stretched cycle,
-                # which follows a conversion of the opposite sign as this one does
-                start = phase_edge(time, phase, run.vdd / 2, run.at(final_cycle.fall))
-                settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(final_cycle.end) - 2e-9)
-                print(f"* {label}: not settled within the hold, timed on the 2 us hold")
-            results[label] = settled * 1e9
+    for label in ("rise", "rise_same", "fall", "fall_same"):
+        step = schedule.labelled(run.timeline, label)
+        repeat = schedule.labelled(run.timeline, f"{label}_final")
+        final = float(measure.sample(time, residue, run.at(repeat.end) - 2e-9))
+        print(f"* {label}: final {final:.5f} V")
+        start = phase_edge(time, phase, run.vdd / 2, run.at(step.fall))
+        # the window closes before the next stage releases its bottom plates
+        try:
+            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(step.end) - 1e-9)
+        except ValueError:
+            # not settled within the hold: time the repeat, which has the same history
+            start = phase_edge(time, phase, run.vdd / 2, run.at(repeat.fall))
+            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(repeat.end) - 2e-9)
+            print(f"* {label}: not settled within the hold, timed on the 2 us hold")
+        results[label] = settled * 1e9
     label, worst = measure.worst(results)
     print(f"* worst step: {label}")
     return {"settle_ns": worst} | {f"{key}_ns": value for key, value in results.items()}

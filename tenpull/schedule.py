@@ -90,12 +90,12 @@ def settle():
     high = Conversion(FULL_SCALE, LEVELS - 1)
     steps = []
     for name, step, opposite in (("rise", high, low), ("fall", low, high)):
-        steps.append(Conversion(opposite.vin, opposite.code, label=f"{name}_before"))
-        steps.append(Conversion(step.vin, step.code, label=name))
-        # the same step again, after one of its own sign
-        steps.append(Conversion(step.vin, step.code, label=f"{name}_same"))
-        steps.append(Conversion(opposite.vin, opposite.code, label=f"{name}_before_final"))
-        steps.append(Conversion(step.vin, step.code, hold=STRETCHED_HOLD, label=f"{name}_final"))
+        # each step after a conversion of the opposite sign and after one of its
+        # own sign, then both again with a 2 us hold for their final values
+        for label, hold in ((name, None), (f"{name}_final", STRETCHED_HOLD)):
+            steps.append(Conversion(opposite.vin, opposite.code, label=f"{label}_before"))
+            steps.append(Conversion(step.vin, step.code, hold=hold, label=label))
+            steps.append(Conversion(step.vin, step.code, hold=hold, label=label.replace(name, f"{name}_same")))
     return warmup() + steps
 
 

@@ -49,17 +49,18 @@ def test_settle_steps_follow_both_signs():
         return schedule.ideal_residue(conversions[index].vin, conversions[index].code)
 
     for name in ("rise", "fall"):
-        for label, sign in ((name, -1), (f"{name}_same", 1), (f"{name}_final", -1)):
-            index = next(i for i, c in enumerate(conversions) if c.label == label)
-            assert abs(residue(index)) == pytest.approx(1.0)
-            assert residue(index - 1) == pytest.approx(sign * residue(index))
-    final = next(c for c in conversions if c.label == "rise_final")
-    assert final.hold == pytest.approx(2e-6)
+        for label, sign in ((name, -1), (f"{name}_same", 1)):
+            for repeat in (label, f"{label}_final"):
+                index = next(i for i, c in enumerate(conversions) if c.label == repeat)
+                assert abs(residue(index)) == pytest.approx(1.0)
+                assert residue(index - 1) == pytest.approx(sign * residue(index))
+            final = next(c for c in conversions if c.label == f"{label}_final")
+            assert final.hold == pytest.approx(2e-6)
 
 
 def test_stretched_hold_moves_later_cycles():
     timeline = schedule.cycles(schedule.settle())
-    cycle = schedule.labelled(timeline, "rise_final")
+    cycle = schedule.labelled(timeline, "rise_same_final")
     period = 100e-9
     assert cycle.end.value(period) - cycle.fall.value(period) == pytest.approx(2e-6)
     following = timeline[cycle.index + 1]

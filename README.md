@@ -77,7 +77,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 | Testbench | Method | Figures |
 | --- | --- | --- |
 | transfer | 23 conversions: every level at the centre and both edges of its code range, and full scale at both ends, read as the next stage holds them | err_mv |
-| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and again after one of its own sign, timed from phi2 rising against the residue after a 2 us hold | settle_ns |
+| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and again after one of its own sign, timed from phi2 rising against a repeat with the same history and a 2 us hold | settle_ns |
 | loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
 | startup | 60 cycles from the supply ramp | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
