@@ -43,3 +43,7 @@ Each entry is a failure met while the stage was designed, with its cause and the
 **The next-stage bottom-plate switch did not conduct at ss.** An nfet_01v8 switching the bottom plates to 0.85 V is held off by body effect at 1.7 V and -20 C, so the next stage tracked only part of each residue (34% of the previous one remained, 320 mV of error). The switch is an LVT device and returns the bottom plates to 0.6 V, below mid supply as the stage's own vcmi is.
 
 **A unity common-mode tie made the loop operating point jump.** The loop testbench first tied each summing node for DC to its own output with a gain of one, which closes a positive common-mode loop much stronger than the one CF makes. At ss_cold in monitor mode the operating point at -1 V of residue settled 0.48 V from the transient. The summing nodes now follow only the differential output.
+
+**The settling window reached into the next stage's release.** The window closed at the clock rise, 0.3 ns after the next stage releases its bottom plates, and the kick from that release read as an unsettled residue at ss_cold. The window now closes 1 ns before the clock rises.
+
+**A settling step was compared with a final value of another history.** Timed after a conversion of its own sign, a +1 V step at ss_cold in imaging mode ended 4.3 mV from the 2 us value taken after a -1 V conversion, because the held residue keeps about 0.2% of the previous one. Each step now has its own 2 us repeat with the same history.
