@@ -138,8 +138,10 @@ the reason for none, and the testbench, row or test that covers it.
        sign, and is measured again after one of its own sign, each against a
        2 us repeat with the same history. In the settle testbench at tt the
        same-sign predecessor turned out the slower one for this stage (12.4
-       ns against 11.7 ns in imaging mode, 51.4 ns against 50.7 ns in monitor
-       mode), so the testbench reports the worse of the two. At ss_cold in
+       ns against 11.7 ns in imaging mode, 51.1 ns against 50.7 ns in monitor
+       mode), while at ss_hot in imaging mode the falling step after an
+       opposite sign was the slower (16.8 ns against 11.9 ns), so the
+       testbench reports the worst of the four. At ss_cold in
        imaging mode the held residue keeps about 0.2% of the previous one
        (0.99985 V after +1 V, 0.99551 V after -1 V), which the transfer
        testbench sees as part of its error.

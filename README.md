@@ -32,12 +32,12 @@ The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpul
 
 ## Results
 
-All figures below come from one `signoff run signoff/tenpull.toml` of 2026-12-19 on the schematics with junction areas and estimated wire loads (no layout is drawn yet). Each row gives the worst value over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and the corner and mode where it occurs.
+All figures below come from one `signoff run signoff/tenpull.toml` of 2026-12-19, except the two settling rows, which come from `signoff sim signoff/tenpull.toml settle --corner C` at each of the five corners on 2026-12-20, after the settle testbench began to time each step after a conversion of either sign. All were simulated on the schematics with junction areas and estimated wire loads (no layout is drawn yet). Each row gives the worst value over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and the corner and mode where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 16.6 ns | ss_hot, imaging | schematic |
-| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 73.1 ns | ss_cold, monitor | schematic |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 18.8 ns | ss_cold, imaging | schematic (settle runs of 2026-12-20) |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 73.4 ns | ss_cold, monitor | schematic (settle runs of 2026-12-20) |
 | phase_margin, differential loop | at least 55 deg | 72.9 deg | ff_hot, imaging | schematic |
 | cm_phase_margin, weaker CMFB loop | at least 55 deg | 82.8 deg | ff_hot, imaging | schematic |
 | cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.215 | ff_cold, monitor | schematic |
