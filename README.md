@@ -86,7 +86,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The whole `signoff run` took 22.8 minutes of wall time on 8 cores, 172 CPU-minutes for about 3,100 simulated clock cycles (about 3.3 s of CPU time per cycle, the loop and noise analyses included). The transfer testbench alone runs at 1.7 s of CPU time per cycle on an idle core (ff_hot, imaging). CI adds about two minutes for packages, netlists and the unit tests.
+The whole `signoff run` of 2026-12-19 took 22.8 minutes of wall time on 8 cores, 172 CPU-minutes for about 3,100 simulated clock cycles (about 3.3 s of CPU time per cycle, the loop and noise analyses included). The transfer testbench alone runs at 1.7 s of CPU time per cycle on an idle core (ff_hot, imaging). The last `.ci/run` on a clean clone with an empty HOME (2026-12-20, after the settle testbench gained its same-sign steps) took 1286 s of wall time on 8 cores, 1273 s of it in `signoff run`; the apt and pip packages were already on this machine, so their installation took little of the rest.
 
 ## Documents
 
