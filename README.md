@@ -32,12 +32,12 @@ The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpul
 
 ## Results
 
-All figures below come from one `signoff run signoff/tenpull.toml` of 2026-12-19, except the two settling rows, which come from `signoff sim signoff/tenpull.toml settle --corner C` at each of the five corners on 2026-12-20, after the settle testbench began to time each step after a conversion of either sign. All were simulated on the schematics with junction areas and estimated wire loads (no layout is drawn yet). Each row gives the worst value over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and the corner and mode where it occurs.
+All figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 470f4f4 (2026-12-20), whose settle testbench times each step after a conversion of either sign. All were simulated on the schematics with junction areas and estimated wire loads (no layout is drawn yet). Each row gives the worst value over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and the corner and mode where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 18.8 ns | ss_cold, imaging | schematic (settle runs of 2026-12-20) |
-| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 73.4 ns | ss_cold, monitor | schematic (settle runs of 2026-12-20) |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 18.8 ns | ss_cold, imaging | schematic |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 73.4 ns | ss_cold, monitor | schematic |
 | phase_margin, differential loop | at least 55 deg | 72.9 deg | ff_hot, imaging | schematic |
 | cm_phase_margin, weaker CMFB loop | at least 55 deg | 82.8 deg | ff_hot, imaging | schematic |
 | cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.215 | ff_cold, monitor | schematic |
@@ -57,7 +57,7 @@ All figures below come from one `signoff run signoff/tenpull.toml` of 2026-12-19
 | clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.42 mW | tt, imaging, sample 5 | schematic |
 | clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.633 mW | tt, monitor, sample 5 | schematic |
 
-At the typical corner the common-mode loop through CF has a DC gain of 0.189 in imaging mode and 0.200 in monitor mode, the feedback factor measured at the frozen hold state is 0.114, and the phase margin is 75.7 degrees. The noise estimate splits into about 290 uV from the hold phase and 230 uV frozen at the end of the track phase (tt, imaging). It integrates the .noise output from 1 kHz to 10 GHz and misses its stretch limit by a factor of two. A larger Cc with gm1 raised to match would lower the hold-phase share.
+In that run, at the typical corner, the common-mode loop through CF has a DC gain of 0.189 in imaging mode and 0.200 in monitor mode, the feedback factor measured at the frozen hold state is 0.114, and the phase margin is 75.7 degrees. The noise estimate splits into about 290 uV from the hold phase and 230 uV frozen at the end of the track phase (tt, imaging). It integrates the .noise output from 1 kHz to 10 GHz and misses its stretch limit by a factor of two. A larger Cc with gm1 raised to match would lower the hold-phase share.
 
 ## Use
 
