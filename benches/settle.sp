@@ -1,6 +1,6 @@
 tenpull settling testbench
-* full-scale steps of both signs, each after a conversion of the opposite sign,
-* and each repeated with a 2 us hold for its final value
+* full-scale steps of both signs, each after a full-scale conversion of the opposite sign
+* and after one of its own, and each repeated after the same conversion with a 2 us hold
 .include spice/tenpull.sp
 .include benches/nextstage.sp
 .include benches/frame.sp

@@ -1,5 +1,6 @@
 tenpull transfer testbench
-* every dac level at the centre and both edges of its code range, and full scale at both ends
+* every dac level at the centre and both edges of its code range, and full scale at each
+* end straight after full scale at the other
 .include spice/tenpull.sp
 .include benches/nextstage.sp
 .include benches/frame.sp

@@ -90,30 +90,57 @@ def phase_edge(time, phase, threshold, after):
     return time[i] + (threshold - phase[i]) * (time[i + 1] - time[i]) / (phase[i + 1] - phase[i])
 
 
+SETTLE_BAND = 1e-3
+STILL_FROM = 50
+LEVEL_SHIFT_BAND = 0.05
+RESIDUE_BAND = 1e-3
+FUNCTION_LIMIT = 10e-3
+
+
 def settle(run):
     data = run.load(("v(voutp)", "v(voutn)", "v(xdut.xcore.phi2)"))
     time = data["time"]
     residue = data["v(voutp)"] - data["v(voutn)"]
     phase = data["v(xdut.xcore.phi2)"]
     results = {}
+    finals = {}
     for label in ("rise", "rise_same", "fall", "fall_same"):
         step = schedule.labelled(run.timeline, label)
         repeat = schedule.labelled(run.timeline, f"{label}_final")
         final = float(measure.sample(time, residue, run.at(repeat.end) - 2e-9))
+        finals[label] = final
         print(f"* {label}: final {final:.5f} V")
         start = phase_edge(time, phase, run.vdd / 2, run.at(step.fall))
+
         # the window closes before the next stage releases its bottom plates
-        try:
-            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(step.end) - 1e-9)
-        except ValueError:
-            # not settled within the hold: time the repeat, which has the same history
-            start = phase_edge(time, phase, run.vdd / 2, run.at(repeat.fall))
-            settled = measure.settle_time(time, residue, start, final, 1e-3, run.at(repeat.end) - 2e-9)
-            print(f"* {label}: not settled within the hold, timed on the 2 us hold")
+        close = run.at(step.end) - 1e-9
+        if abs(measure.sample(time, residue, close) - final) > SETTLE_BAND:
+            # an unsettled step is given its whole window, which is longer than
+            # the settling limit of either mode
+            settled = close - start
+            print(f"* {label}: not settled within its own hold")
+        else:
+            settled = measure.settle_time(time, residue, start, final, SETTLE_BAND, close)
         results[label] = settled * 1e9
     label, worst = measure.worst(results)
     print(f"* worst step: {label}")
-    return {"settle_ns": worst} | {f"{key}_ns": value for key, value in results.items()}
+
+    memory = {name: abs(finals[name] - finals[f"{name}_same"]) for name in ("rise", "fall")}
+    memory_label, memory_worst = measure.worst(memory)
+    print(f"* largest memory: {memory_label}")
+    return {"settle_ns": worst, "memory_mv": 1e3 * memory_worst} | {f"{key}_ns": value for key, value in results.items()}
+
+
+def require_still(values, band, name):
+    late = np.asarray(values)[STILL_FROM - 1:]
+    if late.size < 2:
+        raise ValueError(f"{name} has {len(values)} cycles, too few to end still from cycle {STILL_FROM}")
+    movement = float(late.max() - late.min())
+    if not movement < band / 10:
+        raise ValueError(
+            f"{name} moves by {movement:.4g} V over cycles {STILL_FROM} to {len(values)}, "
+            f"not less than a tenth of its band of {band:.4g} V, so its last value is not final"
+        )
 
 
 def startup(run):
@@ -127,10 +154,24 @@ def startup(run):
     for gate, source in LEVEL_SHIFTS:
         shift = measure.sample(time, data[gate] - data[source], moments)
         final = shift[-1]
-        ls_first = max(ls_first, measure.first_settled(shift, final, 0.05 * abs(final)))
+        band = LEVEL_SHIFT_BAND * abs(final)
+        require_still(shift, band, f"level shift {gate} to {source}")
+        ls_first = max(ls_first, measure.first_settled(shift, final, band))
+
     values = held_values(run, data, cycles)
-    res_first = measure.first_settled(values, values[-1], 1e-3)
-    print(f"* settled residue {values[-1]:.5f} V")
+    require_still(values, RESIDUE_BAND, "held residue")
+    conversion = schedule.STARTUP_INPUT
+    ideal = schedule.ideal_residue(conversion.vin, conversion.code, run.vref)
+    print(f"* settled residue {values[-1]:.5f} V, ideal {ideal:.5f} V")
+    if abs(values[-1] - ideal) > FUNCTION_LIMIT:
+        raise ValueError(
+            f"settled residue {values[-1]:.5f} V is {1e3 * abs(values[-1] - ideal):.2f} mV from its ideal "
+            f"{ideal:.5f} V, beyond the {1e3 * FUNCTION_LIMIT:g} mV of the function limit"
+        )
+    res_first = max(
+        measure.first_settled(values, values[-1], RESIDUE_BAND),
+        measure.first_settled(values, ideal, FUNCTION_LIMIT),
+    )
     return {"ls_cycles": ls_first + 1, "res_cycles": res_first + 1}
 
 

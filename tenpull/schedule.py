@@ -70,8 +70,6 @@ def transfer():
         centre = (code - 3) / 4
         for name, vin in (("low", centre - 1 / 8), ("centre", centre), ("high", centre + 1 / 8)):
             points.append(Conversion(vin, code, label=f"k{code}_{name}"))
-    points.append(Conversion(-FULL_SCALE, 0, label="k0_full"))
-    points.append(Conversion(FULL_SCALE, LEVELS - 1, label="k6_full"))
     # alternate the sign of the residue so that the next-stage capacitor
     # never starts a conversion already charged towards its answer
     positive = [p for p in points if ideal_residue(p.vin, p.code) >= 0]
@@ -82,6 +80,13 @@ def transfer():
             ordered.append(positive.pop(0))
         if negative:
             ordered.append(negative.pop(0))
+
+    # full scale straight after the opposite full scale, both ways
+    ordered += [
+        Conversion(FULL_SCALE, LEVELS - 1, label="k6_full"),
+        Conversion(-FULL_SCALE, 0, label="k0_full"),
+        Conversion(FULL_SCALE, LEVELS - 1, label="k6_full_again"),
+    ]
     return warmup() + ordered
 
 
@@ -89,13 +94,22 @@ def settle():
     low = Conversion(-FULL_SCALE, 0)
     high = Conversion(FULL_SCALE, LEVELS - 1)
     steps = []
+
+    def convert(source, label, hold=None):
+        steps.append(Conversion(source.vin, source.code, hold=hold, label=label))
+
     for name, step, opposite in (("rise", high, low), ("fall", low, high)):
-        # each step after a conversion of the opposite sign and after one of its
-        # own sign, then both again with a 2 us hold for their final values
-        for label, hold in ((name, None), (f"{name}_final", STRETCHED_HOLD)):
-            steps.append(Conversion(opposite.vin, opposite.code, label=f"{label}_before"))
-            steps.append(Conversion(step.vin, step.code, hold=hold, label=label))
-            steps.append(Conversion(step.vin, step.code, hold=hold, label=label.replace(name, f"{name}_same")))
+        # each step after a conversion of the opposite sign and after one of its own sign
+        convert(opposite, f"{name}_before")
+        convert(step, name)
+        convert(step, f"{name}_same")
+
+        # repeats after the same conversion, only the measured hold stretched
+        convert(opposite, f"{name}_final_before")
+        convert(step, f"{name}_final", STRETCHED_HOLD)
+        convert(opposite, f"{name}_same_final_lead")
+        convert(step, f"{name}_same_final_before")
+        convert(step, f"{name}_same_final", STRETCHED_HOLD)
     return warmup() + steps
 
 

@@ -7,17 +7,22 @@ ENVIRON = {"SIGNOFF_MODE": "1", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREFP": "1.4", "S
 PHI2_DELAY = 3e-9
 
 
-def synthetic_run(bench, waves, folder="."):
-    run = post.Run(bench, folder=folder, environ=ENVIRON)
+def synthetic_run(bench, waves, folder=".", environ=ENVIRON):
+    run = post.Run(bench, folder=folder, environ=environ)
     run.load = lambda names: {name: waves[name] for name in ("time",) + tuple(names)}
     return run
 
 
-def settle_waves(run, taus):
-    """Residue steps with a first-order approach of the given time constant per label."""
+def settle_waves(run, taus, memory=None):
+    """Residue steps with a first-order approach of the given time constant per label.
+
+    Each final value carries the given share of the previous conversion's residue.
+    """
+    memory = memory or {}
     time = np.arange(0.0, run.at(run.timeline[-1].end), 0.05e-9)
     residue = np.zeros_like(time)
     phase = np.zeros_like(time)
+    previous = 0.0
     for cycle in run.timeline[:-1]:
         start = run.at(cycle.fall) + PHI2_DELAY
         end = run.at(cycle.end)
@@ -25,8 +30,11 @@ def settle_waves(run, taus):
         phase[inside] = 1.8
         label = cycle.conversion.label
         target = schedule.ideal_residue(cycle.conversion.vin, cycle.conversion.code)
-        tau = taus.get(label.split("_")[0], 2e-9)
-        residue[inside] = target * (1 - np.exp(-(time[inside] - start) / tau))
+        polarity = label.split("_")[0]
+        tau = taus.get(polarity, 2e-9)
+        final = target + memory.get(polarity, 0.0) * previous
+        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
+        previous = target
     return {"time": time, "v(voutp)": 0.9 + residue / 2, "v(voutn)": 0.9 - residue / 2, "v(xdut.xcore.phi2)": phase}
 
 
@@ -39,6 +47,25 @@ def test_settle_reports_the_slower_polarity(slow):
     assert figures["settle_ns"] == pytest.approx(4 * np.log(1e3), rel=0.02)
     other = "fall" if slow == "rise" else "rise"
     assert figures[f"{other}_ns"] == pytest.approx(2 * np.log(1e3), rel=0.02)
+    assert figures["memory_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("memory", [{"rise": 2e-3, "fall": 0.5e-3}, {"rise": 0.5e-3, "fall": 2e-3}])
+def test_settle_memory_of_the_worse_polarity(memory):
+    run = post.Run("settle", environ=ENVIRON)
+    figures = post.settle(synthetic_run("settle", settle_waves(run, {}, memory)))
+    # a full-scale step after the opposite and after the same full scale
+    assert figures["memory_mv"] == pytest.approx(2 * 1e3 * max(memory.values()), rel=0.01)
+
+
+@pytest.mark.parametrize("mode, limit", [("1", 40), ("0", 160)])
+def test_step_unsettled_in_its_hold_fails_its_limit(mode, limit):
+    environ = ENVIRON | {"SIGNOFF_MODE": mode}
+    run = post.Run("settle", environ=environ)
+    slow = run.period / 8
+    figures = post.settle(synthetic_run("settle", settle_waves(run, {"fall": slow}), environ=environ))
+    assert figures["settle_ns"] > limit
+    assert figures["rise_ns"] == pytest.approx(2 * np.log(1e3), rel=0.02)
 
 
 def held_waves(run, values):
@@ -100,3 +127,77 @@ def test_missing_mode_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_MODE", raising=False)
     with pytest.raises(SystemExit):
         post.main(["transfer"])
+
+
+def startup_waves(run, shift, residue):
+    """Every level shift following shift and the held residue following residue, one value a cycle."""
+    time = np.arange(0.0, run.at(run.timeline[-1].end), 1e-9)
+    cycles = [c for c in run.timeline if c.conversion is not None]
+    gate = np.zeros_like(time)
+    held = np.zeros_like(time)
+    for index, cycle in enumerate(cycles):
+        inside = (time >= run.at(cycle.rise)) & (time < run.at(cycle.end))
+        gate[inside] = 0.5 + shift[index]
+        following = (time >= run.at(cycle.end)) & (time < run.at(cycle.end) + run.period)
+        held[following] = residue[index]
+    waves = {"time": time}
+    for gate_node, source_node in post.LEVEL_SHIFTS:
+        waves[gate_node] = gate
+        waves[source_node] = np.full_like(time, 0.5)
+    waves["v(xnext.tp)"] = 0.9 + held / 2
+    waves["v(xnext.tn)"] = 0.9 - held / 2
+    waves["v(xnext.bp)"] = np.full_like(time, 0.6)
+    waves["v(xnext.bn)"] = np.full_like(time, 0.6)
+    return waves
+
+
+STARTUP_IDEAL = 4 * 0.45 - 2
+
+
+def startup_figures(shift, residue):
+    run = post.Run("startup", environ=ENVIRON)
+    return post.startup(synthetic_run("startup", startup_waves(run, shift, residue)))
+
+
+def decaying(final, start, ratio, cycles=60):
+    return final + (start - final) * ratio ** np.arange(cycles)
+
+
+def test_startup_counts_cycles_of_a_known_decay():
+    shift = decaying(-0.6, 0.0, 0.8)
+    residue = decaying(STARTUP_IDEAL, 0.0, 0.7)
+    figures = startup_figures(shift, residue)
+    # 0.8**n below 5% from n = 14, 0.2 * 0.7**n below 1 mV from n = 15
+    assert figures["ls_cycles"] == 15
+    assert figures["res_cycles"] == 16
+
+
+def test_startup_judges_the_residue_against_its_ideal_value():
+    shift = np.full(60, -0.6)
+    residue = np.full(60, STARTUP_IDEAL + 9.5e-3)
+    residue[:20] = STARTUP_IDEAL + 10.4e-3
+    assert startup_figures(shift, residue)["res_cycles"] == 21
+
+
+@pytest.mark.parametrize("error", [20e-3, -20e-3])
+def test_startup_fails_a_residue_settled_away_from_ideal(error):
+    with pytest.raises(ValueError, match="ideal"):
+        startup_figures(np.full(60, -0.6), np.full(60, STARTUP_IDEAL + error))
+
+
+def test_startup_fails_a_level_shift_still_moving():
+    shift = np.full(60, -0.6)
+    shift[49:] = np.linspace(-0.6, -0.606, 11)
+    with pytest.raises(ValueError, match="level shift"):
+        startup_figures(shift, np.full(60, STARTUP_IDEAL))
+    shift[49:] = np.linspace(-0.6, -0.602, 11)
+    assert startup_figures(shift, np.full(60, STARTUP_IDEAL))["ls_cycles"] == 1
+
+
+def test_startup_fails_a_residue_still_moving():
+    residue = np.full(60, STARTUP_IDEAL)
+    residue[49:] = STARTUP_IDEAL + np.linspace(0, 0.2e-3, 11)
+    with pytest.raises(ValueError, match="held residue"):
+        startup_figures(np.full(60, -0.6), residue)
+    residue[49:] = STARTUP_IDEAL + np.linspace(0, 0.05e-3, 11)
+    assert startup_figures(np.full(60, -0.6), residue)["res_cycles"] == 1

@@ -35,11 +35,18 @@ def test_code_thresholds():
 
 def test_transfer_residues_stay_in_range_and_alternate():
     measured = [c for c in schedule.transfer() if c.label != "warmup"]
-    assert len(measured) == 23
+    assert len(measured) == 24
     residues = [schedule.ideal_residue(c.vin, c.code) for c in measured]
     assert max(abs(r) for r in residues) == pytest.approx(1.0)
     signs = [r >= 0 for r in residues]
     assert sum(a != b for a, b in zip(signs, signs[1:])) >= 10
+
+
+@pytest.mark.parametrize("before, after", [((1.0, 6), (-1.0, 0)), ((-1.0, 0), (1.0, 6))])
+def test_transfer_has_full_scale_after_the_opposite_full_scale(before, after):
+    measured = [(c.vin, c.code) for c in schedule.transfer() if c.label != "warmup"]
+    pairs = list(zip(measured, measured[1:]))
+    assert (before, after) in pairs
 
 
 def test_settle_steps_follow_both_signs():
@@ -54,8 +61,25 @@ def test_settle_steps_follow_both_signs():
                 index = next(i for i, c in enumerate(conversions) if c.label == repeat)
                 assert abs(residue(index)) == pytest.approx(1.0)
                 assert residue(index - 1) == pytest.approx(sign * residue(index))
-            final = next(c for c in conversions if c.label == f"{label}_final")
-            assert final.hold == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("label", ["rise", "rise_same", "fall", "fall_same"])
+def test_settle_repeat_has_the_history_of_its_step(label):
+    conversions = schedule.settle()
+    index = {c.label: i for i, c in enumerate(conversions)}
+    step = index[label]
+    repeat = index[f"{label}_final"]
+
+    assert conversions[step].hold is None
+    assert conversions[repeat].hold == pytest.approx(2e-6)
+    assert (conversions[repeat].vin, conversions[repeat].code) == (conversions[step].vin, conversions[step].code)
+    before, repeat_before = conversions[step - 1], conversions[repeat - 1]
+    assert (repeat_before.vin, repeat_before.code, repeat_before.hold) == (before.vin, before.code, before.hold)
+
+
+def test_settle_stretches_only_the_repeats():
+    stretched = [c.label for c in schedule.settle() if c.hold is not None]
+    assert sorted(stretched) == sorted(["rise_final", "rise_same_final", "fall_final", "fall_same_final"])
 
 
 def test_stretched_hold_moves_later_cycles():
