@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlist stimulus stage test sim signoff clean
+.PHONY: all setup netlist stimulus stage test sim signoff crossed clean
 
 all: netlist stimulus
 
@@ -48,6 +48,10 @@ sim: setup all
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# crossed corners outside the lock, recorded in doc/crossed_corners.md
+crossed: setup all
+	$(PYTHON) sweeps/crossed.py
 
 clean:
 	rm -rf build
