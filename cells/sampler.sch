@@ -25,10 +25,11 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2560 30 0 1 {name=M3 L=0.15 W=40 nf=4 mult=1
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2340 30 2 0 {name=M4 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -120 230 0 0 {name=M5 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 100 230 2 1 {name=M6 L=0.35 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} -1430 -90 2 1 {name=M7 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} -1070 -90 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1430 -90 2 0 {name=M9 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 1070 -90 0 1 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1430 -90 2 1 {name=M7 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1070 -90 0 0 {name=M8 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1430 -90 2 0 {name=M9 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1070 -90 0 1 {name=M10 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 -230 0 0 {name=M11 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -2040 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1860 0 0 0 {name=C2 model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1680 0 0 0 {name=C3 model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
@@ -93,7 +94,8 @@ N -1140 -60 -1050 -60 {lab=sump}
 N -1050 -60 -960 -60 {lab=sump}
 N -960 -60 -780 -60 {lab=sump}
 N -780 -60 -560 -60 {lab=sump}
-N -560 -60 -380 -60 {lab=sump}
+N -560 -60 -470 -60 {lab=sump}
+N -470 -60 -380 -60 {lab=sump}
 N -380 -60 -300 -60 {lab=sump}
 N -560 60 -380 60 {lab=voutp}
 N -380 60 -300 60 {lab=voutp}
@@ -145,7 +147,8 @@ N 1140 -60 1050 -60 {lab=sumn}
 N 1050 -60 960 -60 {lab=sumn}
 N 960 -60 780 -60 {lab=sumn}
 N 780 -60 560 -60 {lab=sumn}
-N 560 -60 380 -60 {lab=sumn}
+N 560 -60 470 -60 {lab=sumn}
+N 470 -60 380 -60 {lab=sumn}
 N 380 -60 300 -60 {lab=sumn}
 N 560 60 380 60 {lab=voutn}
 N 380 60 300 60 {lab=voutn}
@@ -158,6 +161,10 @@ N -100 200 120 200 {lab=botp}
 N 300 200 300 260 {lab=botn}
 N 300 260 120 260 {lab=botn}
 N 120 260 -100 260 {lab=botn}
+N -470 -60 -470 -260 {lab=sump}
+N -470 -260 20 -260 {lab=sump}
+N 470 -60 470 -200 {lab=sumn}
+N 470 -200 20 -200 {lab=sumn}
 C {lab_pin.sym} -2580 30 0 0 {name=l1 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} -2360 30 0 0 {name=l2 sig_type=std_logic lab=phi1_b}
 T {input switches} -2640 -260 0 0 0.5 0.5 {}
@@ -171,6 +178,7 @@ C {lab_pin.sym} -1090 -90 0 0 {name=l5 sig_type=std_logic lab=phi1e_b}
 T {top-plate switches} -1510 -260 0 0 0.5 0.5 {}
 T {nmos only, vcmi sits below mid supply} -1510 -210 0 0 0.2 0.2 {}
 T {half-size dummy takes back the channel charge} -1110 -175 0 0 0.2 0.2 {}
+T {low vt and 10/0.15 because a 6 ns reset left 4 mv of residue memory at slow cold corners} -1510 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2580 30 0 1 {name=l6 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 2360 30 0 1 {name=l7 sig_type=std_logic lab=phi1_b}
 T {input switches} 2640 -260 0 1 0.5 0.5 {}
@@ -184,9 +192,14 @@ C {lab_pin.sym} 1090 -90 0 1 {name=l10 sig_type=std_logic lab=phi1e_b}
 T {top-plate switches} 1510 -260 0 1 0.5 0.5 {}
 T {nmos only, vcmi sits below mid supply} 1510 -210 0 1 0.2 0.2 {}
 T {half-size dummy takes back the channel charge} 1110 -175 0 1 0.2 0.2 {}
+T {low vt and 10/0.15 because a 6 ns reset left 4 mv of residue memory at slow cold corners} 1510 -190 0 1 0.2 0.2 {}
 C {lab_pin.sym} -140 230 0 0 {name=l11 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 80 230 0 0 {name=l12 sig_type=std_logic lab=phi2_b}
 T {bottom-plate short} -200 320 0 0 0.5 0.5 {}
 T {low vt, works at mid supply} -200 370 0 0 0.2 0.2 {}
-C {lab_wire.sym} 2180 60 0 0 {name=l13 sig_type=std_logic lab=botn}
-C {lab_wire.sym} -2180 60 0 0 {name=l14 sig_type=std_logic lab=botp}
+C {lab_pin.sym} -20 -230 0 0 {name=l13 sig_type=std_logic lab=phi1e}
+T {summing-node short} -200 -370 0 0 0.5 0.5 {}
+T {removes the differential kick of up to 0.5 v directly} -200 -320 0 0 0.2 0.2 {}
+T {summing nodes settle well under 0.1 mv within the 45 ns imaging sample phase} -200 -300 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2180 60 0 0 {name=l14 sig_type=std_logic lab=botn}
+C {lab_wire.sym} -2180 60 0 0 {name=l15 sig_type=std_logic lab=botp}
