@@ -6,7 +6,9 @@ tenpull start-up testbench
 .include build/stim/startup.sp
 xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
 
-.options klu
+* a level shift of 10 mV at 1.7 V has a still band of 50 uV, below what the default
+* tolerance resolves on nodes that swing by a volt
+.options klu reltol=1e-4
 .tran 0.1n {tstop} 0 {per/25} uic
 .save v(xnext.tp) v(xnext.bp) v(xnext.tn) v(xnext.bn) v(xdut.sump) v(xdut.sumn)
 .save v(xdut.xcore.xota.gp1p) v(xdut.xcore.xota.gp1n) v(xdut.xcore.xota.gp2p) v(xdut.xcore.xota.gp2n) v(xdut.xcore.xota.x1p) v(xdut.xcore.xota.x1n)

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the limits. A second reading of the plan added
-cases S1 to S3. Each entry gives the failing case, its severity, the fix or
-the reason for none, and the testbench, row or test that covers it.
+cases S1 to S3, and a review of the first transistor-level cut, by reading
+its netlists and testbenches and by running crossed corners, added T1 to T7.
+Each entry gives the failing case, its severity, the fix or the reason for
+none, and the testbench, row or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +94,9 @@ the reason for none, and the testbench, row or test that covers it.
        the references. It leaves the CMFB sense capacitors on their normal
        refresh, because pinning the CMFB control nodes opens the common-mode
        loops and the stages run to the rails.
-     - Rows startup_level_shift and startup_residue (startup testbench).
-       The bias start-up alone with a 100 us ramp is not built yet.
+     - Rows startup_level_shift and startup_residue (startup testbench),
+       and project row bias_startup (the bias generator alone from a
+       100 us and a 200 ns ramp, at every corner).
    * - R10
      - A 4:1 mode change moves every level shift by 0.1 to 0.2 V, and no
        testbench changed the mode.
@@ -146,3 +149,69 @@ the reason for none, and the testbench, row or test that covers it.
        (0.99985 V after +1 V, 0.99551 V after -1 V), which the transfer
        testbench sees as part of its error.
      - Settle testbench schedule, test_settle_steps_follow_both_signs.
+   * - T1
+     - In imaging mode the held residue depended on the previous conversion.
+       At ss_cold a +1 V step ended 4.3 mV lower after a -1 V conversion
+       than after a +1 V one, both after a 2 us hold, against 1 mV for 0.1%
+       of the step. Monitor mode was clean.
+     - high
+     - Probing at the fall of phi1e in both histories found the summing-node
+       reset too slow (6 ns time constant in a 45 ns phase). The reset
+       switches are LVT and wider, and an LVT short joins the summing nodes
+       in the sample phase (design failures, amplifier).
+     - Project row memory (settle testbench figure memory_mv) at every corner
+       in both modes, test_settle_memory_of_the_worse_polarity.
+   * - T2
+     - The transfer schedule never put a full-scale residue after the
+       opposite one, so the function rows missed the worst history.
+     - high
+     - Full-scale reversals both ways in the transfer schedule.
+     - Rows function_tt and function,
+       test_transfer_has_full_scale_after_the_opposite_full_scale.
+   * - T3
+     - Refresh and preset switches passing a PMOS-gate level were single
+       nfets with one VSG of gate drive, and the level shifts needed 42 cycles
+       at a skewed cold corner.
+     - medium
+     - Every refresh and preset switch of the OTA is a transmission gate.
+       At the kit's fs corner the nfets passing 0.8 V stalled as well, which
+       is why the NMOS-level switches got a pfet too.
+     - Rows startup_level_shift and startup_residue at the locked corners,
+       the crossed-corner sweep (``make crossed``).
+   * - T4
+     - The settle testbench timed a same-sign step against a repeat whose own
+       predecessor was stretched too, and fell back to timing the repeat
+       without saying so.
+     - medium
+     - Only the measured conversion is stretched, and a step that is not
+       settled within its own window is given the whole window, which fails
+       both settling rows.
+     - Rows settle_img and settle_mon, test_settle_repeat_has_the_history_of_its_step
+       and test_step_unsettled_in_its_hold_fails_its_limit.
+   * - T5
+     - The start-up rows judged each level shift and the residue against
+       their own value at cycle 60, with nothing to show that cycle 60 was
+       settled, and never against the ideal residue.
+     - medium
+     - The testbench fails unless cycles 50 to 60 move by less than a tenth
+       of each band, and the residue must also stay within the function
+       limit of its ideal value.
+     - Rows startup_level_shift and startup_residue, tests in
+       tests/test_post.py.
+   * - T6
+     - Every leaf schematic was a grid of devices joined by labels, so the
+       topology could not be reviewed.
+     - medium
+     - ota, sampler and bias are drawn as circuits with mirrored halves and
+       wires. Each redrawn netlist matched the previous one in netgen
+       ("Circuits match uniquely") before the switch changes of T1 and T3.
+       cdac and clkgen are still drawn as grids.
+     - The netgen comparisons of the redraw. The cdac and clkgen redraw
+       stands in the pending list.
+   * - T7
+     - The noise stretch row is missed by two times, because the CM pairs
+       that R1 requires add their noise to the differential signal.
+     - low
+     - Broken down by device group and one attempt made (README, noise).
+       The attempt did not reach the row and was not kept.
+     - Stretch row noise, printed and not gating.

@@ -231,10 +231,16 @@ def mean_power(t, v, i, t_from, t_to):
         v = np.full(t.size, float(v))
     v = _trace("v", v, t.size)
     i = _trace("i", i, t.size)
-    start, stop = _window(t, t_from, t_to)
+    return window_mean(t, -v * i, t_from, t_to)
 
-    times, power = _clip(t, -v * i, start, stop)
-    return float(np.trapezoid(power, times) / (stop - start))
+
+def window_mean(t, v, t_from, t_to):
+    """Time average of v over [t_from, t_to], the trace taken as linear between points."""
+    t = _axis("time axis", t)
+    v = _trace("v", v, t.size)
+    start, stop = _window(t, t_from, t_to)
+    times, values = _clip(t, v, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def noise_rms(freq, density):

@@ -148,11 +148,14 @@ def startup(run):
     data = run.load(names + list(HELD))
     time = data["time"]
     cycles = [c for c in run.timeline if c.conversion is not None]
-    # level shifts read at the end of each sample phase, after their refresh
-    moments = np.array([run.at(c.fall) - 1e-9 for c in cycles])
+    # level shifts averaged over the second half of each sample phase, after
+    # their refresh, because a shift of 10 mV is read to tens of microvolts and a
+    # single point lies between time steps of up to 16 ns
+    windows = [(run.at(c.rise) + 0.5 * (run.at(c.fall) - run.at(c.rise)), run.at(c.fall) - 1e-9) for c in cycles]
     ls_first = 0
     for gate, source in LEVEL_SHIFTS:
-        shift = measure.sample(time, data[gate] - data[source], moments)
+        difference = data[gate] - data[source]
+        shift = np.array([measure.window_mean(time, difference, start, stop) for start, stop in windows])
         final = shift[-1]
         band = LEVEL_SHIFT_BAND * abs(final)
         require_still(shift, band, f"level shift {gate} to {source}")

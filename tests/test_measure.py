@@ -244,3 +244,22 @@ def test_margin_of_a_loop_opened_inside_a_positive_loop():
         measure.phase_margin(freq, -ratio, open_loop_unstable=True)
     with pytest.raises(ValueError):
         measure.phase_margin(freq, ratio)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    t = np.array([0.0, 10e-9, 30e-9, 40e-9])
+    ramp = np.array([0.0, 1.0, 3.0, 4.0])
+    assert measure.window_mean(t, ramp, 10e-9, 30e-9) == pytest.approx(2.0)
+    assert measure.window_mean(t, ramp, 5e-9, 15e-9) == pytest.approx(1.0)
+    step = np.array([0.0, 0.0, 2.0, 2.0])
+    # a point between samples is read on the straight line between them
+    assert measure.window_mean(t, step, 30e-9, 40e-9) == pytest.approx(2.0)
+    assert measure.window_mean(t, step, 0.0, 40e-9) == pytest.approx(1.0)
+
+
+def test_window_mean_outside_the_data_fails():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.window_mean(t, np.zeros(3), 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, np.zeros(3), 2e-9, 1e-9)

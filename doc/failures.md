@@ -22,6 +22,10 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **A residue offset followed the preset.** When the preset ended at the end of a hold phase, the summing nodes were still settling through two 0.5 um refresh switches (RC about 25 ns). The error was stored on CLS1 and showed as a residue offset of 40 mV at tt and 150 mV at ss_cold, decaying by 0.76 a cycle. The CLS1 refresh switches are now 1.5 um wide.
 
+**The held residue remembered the previous conversion in imaging mode.** At ss_cold a +1 V step ended 0.99551 V after a -1 V conversion and 0.99985 V after a +1 V one, both after a 2 us hold. Probed at the fall of phi1e in both histories, the CLS1, CLS2 and output differentials agreed within 0.02 to 0.3 mV, but the summing-node differential was +0.21 mV after -1 V and -0.19 mV after +1 V, and the summing nodes carry about ten times that into the residue. The output short, the CDAC short and the new input kick the summing nodes by up to 0.46 V differential at the start of the sample phase, and the nfet_01v8 reset switches of 4/0.15, passing vcmi at 0.74 V with 1.7 V of gate drive at -20 C, took them back with a time constant of about 6 ns, so 10 to 11 time constants of the 45 ns phase were not enough. The reset switches are now LVT devices of 10/0.15 and an LVT short of 8/0.15 joins the summing nodes on phi1e. In the same probe at ss_cold the difference fell from 3.5 mV to 0.03 mV for the rising step and from 4.0 mV to 0.13 mV for the falling one.
+
+**Single nfet switches stalled the refresh at skewed cold corners.** At the kit's fs corner at -20 C and 1.7 V, the plate of CR4 that should be charged to vctl2 (0.81 V) in phi2 ended each 45 ns phase 5 mV short of it, so every level shift of stage 2 and of its CMFB converged by only about 7% a cycle, and CLS2 still moved 2 mV between cycles 50 and 60. The switches that pass a PMOS-gate level have one VSG of gate drive and fail the same way in the other direction. Making the refresh capacitors larger (CR4 three units, CR6 five units, CR2 three units, one at a time) changed nothing, which showed that the charge transfer, not the ratio, was short. Every refresh and preset switch of the OTA is now a transmission gate with a pfet of twice the nfet's width.
+
 ## Clock generator, sampler and CDAC
 
 **Standard-threshold transmission gates had a dead zone at mid supply.** A W 8/16 gate measured 0.8 kohm at 0.9 to 1.0 V at tt and 13 kohm at ss, -20 C, because body effect pushes both thresholds to about vdd/2 at 1.7 V. The input switches, the bottom-plate short and the CDAC phi1 shorts are now LVT devices.
@@ -47,3 +51,5 @@ Each entry is a failure met while the stage was designed, with its cause and the
 **The settling window reached into the next stage's release.** The window closed at the clock rise, 0.3 ns after the next stage releases its bottom plates, and the kick from that release read as an unsettled residue at ss_cold. The window now closes 1 ns before the clock rises.
 
 **A settling step was compared with a final value of another history.** Timed after a conversion of its own sign, a +1 V step at ss_cold in imaging mode ended 4.3 mV from the 2 us value taken after a -1 V conversion, because the held residue keeps about 0.2% of the previous one. Each step now has its own 2 us repeat with the same history.
+
+**The start-up testbench read the simulator's tolerance as movement.** At ss_cold the level shift of CLS1 is only 10 mV, so a tenth of its 5% band is 50 uV. Read at one point before the end of each monitor-mode sample phase, between time steps of up to 16 ns, it jumped by 50 to 60 uV in a pattern that repeated every four cycles and failed the stillness check, although the circuit had settled. With reltol of 1e-4 the same run moved by less than 1 uV over cycles 50 to 60. The start-up testbench now runs at reltol 1e-4, at about 2.4 times the CPU time, and each level shift is averaged over the second half of its sample phase.
