@@ -7,9 +7,9 @@ PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlist stimulus stage test sim signoff crossed clean
+.PHONY: all setup netlist stimulus layout stage test sim signoff crossed clean
 
-all: netlist stimulus
+all: netlist stimulus layout
 
 setup: build/.setup
 
@@ -37,6 +37,18 @@ build/stim/%.sp: tenpull/schedule.py tenpull/stimulus.py
 build/stim/%_frozen.sp: tenpull/frozen.py tenpull/schedule.py
 	$(PYTHON) -m tenpull.frozen build/stim $*
 
+# Magic can exit 0 on a failed script, so the gds itself is checked
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ota.log; echo "magic wrote no $@"; exit 1; }
+
+doc/ota_layout.png: build/layout/ota.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # the stage at the typical corner, both modes
 stage: setup all
 	signoff sim $(CONFIG) transfer --corner tt
@@ -45,9 +57,11 @@ stage: setup all
 sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every configuration in signoff/, the locked limits files aside
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config; done
 
 # crossed corners outside the lock, recorded in doc/crossed_corners.md
 crossed: setup all
