@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlist stimulus layout stage test sim signoff crossed clean
+.PHONY: all setup netlist stimulus layout stage test sim signoff crossed noise-breakdown clean
 
 all: netlist stimulus layout
 
@@ -66,6 +66,10 @@ test: setup all
 # crossed corners outside the lock, recorded in doc/crossed_corners.md
 crossed: setup all
 	$(PYTHON) sweeps/crossed.py
+
+# noise estimate by device group, recorded in doc/noise_breakdown.md
+noise-breakdown: setup all
+	PYTHONPATH=. $(PYTHON) sweeps/noise_breakdown.py
 
 clean:
 	rm -rf build

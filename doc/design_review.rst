@@ -117,10 +117,11 @@ none, and the testbench, row or test that covers it.
        the cascode sources or the summing nodes lowers the phase margin and
        slows settling while the schematic rows still pass.
      - high
-     - The extracted OTA is to enter the settle, loop, startup and clgain
-       testbenches, held to the same limits at every corner in both modes.
-     - Not built yet: the drawn OTA and its configuration stand in the
-       pending list with this rule.
+     - The OTA core is drawn by layout/ota.tcl, and its extraction
+       (capacitance only) stands in every testbench of the models
+       configuration, held to the same limits at every corner in both modes.
+     - Every row of signoff/tenpull.toml on the extracted OTA, and
+       signoff/ota.toml (DRC, LVS and row ota_dc_gain on the OTA alone).
    * - S2
      - After a change from monitor to imaging mode with the clock raised at
        once, ready stays high for a cycle while the amplifier still has a
@@ -144,10 +145,8 @@ none, and the testbench, row or test that covers it.
        ns against 11.7 ns in imaging mode, 51.1 ns against 50.7 ns in monitor
        mode), while at ss_hot in imaging mode the falling step after an
        opposite sign was the slower (16.8 ns against 11.9 ns), so the
-       testbench reports the worst of the four. At ss_cold in
-       imaging mode the held residue keeps about 0.2% of the previous one
-       (0.99985 V after +1 V, 0.99551 V after -1 V), which the transfer
-       testbench sees as part of its error.
+       testbench reports the worst of the four. The difference between
+       the final values after the two predecessors is the memory of T1.
      - Settle testbench schedule, test_settle_steps_follow_both_signs.
    * - T1
      - In imaging mode the held residue depended on the previous conversion.

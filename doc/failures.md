@@ -36,6 +36,10 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **The sampler's SFDR was 67.8 dB at ss, -20 C** with a 20/40 input switch. Widening the NMOS to 40 raised it to 72.7 dB.
 
+## Layout
+
+**The first bus orders coupled the outputs into the stage's own inputs.** The OTA core is wired by one metal3 bus for each net in a central channel. With the first orders of the buses the extracted OTA showed a negative DC gain in its own testbench and the transfer testbench read 18.7 mV of error at tt. The buses now form a block mirrored about the channel's centre (outp to inp on one side, inn to outn on the other) between the quiet vcmo and vcmi buses. Each output then couples 1.3 fF into either summing node, against 15.8 fF in the planted fault that moves the output buses beside the summing-node buses.
+
 ## Testbenches
 
 **KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU.
