@@ -28,47 +28,66 @@ The amplifier is a two-stage push-pull OTA with cascode compensation, complement
                         +----------+      +-----------------------+
 ```
 
-The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`.
+The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads.
+
+Every refresh and preset switch of the OTA is a transmission gate, because a single nfet passing a PMOS-gate level, or about 0.8 V at a skewed cold corner, is nearly off at 1.7 V. The summing nodes are reset by LVT switches and shorted to each other in the sample phase, so the kick of the previous conversion is gone before phi1e falls.
 
 ## Results
 
-All figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 470f4f4 (2026-12-20), whose settle testbench times each step after a conversion of either sign. All were simulated on the schematics with junction areas and estimated wire loads (no layout is drawn yet). Each row gives the worst value over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit fd96557 (2026-12-20), with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 18.8 ns | ss_cold, imaging | schematic |
-| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 73.4 ns | ss_cold, monitor | schematic |
-| phase_margin, differential loop | at least 55 deg | 72.9 deg | ff_hot, imaging | schematic |
-| cm_phase_margin, weaker CMFB loop | at least 55 deg | 82.8 deg | ff_hot, imaging | schematic |
-| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.215 | ff_cold, monitor | schematic |
-| dc_gain, open-loop gain at -1 V, 0 and +1 V of residue | at least 66 dB | 77.7 dB | ss_cold, monitor | schematic |
-| startup_level_shift | at most 40 cycles | 26 cycles | ss_hot, imaging | schematic |
-| startup_residue | at most 40 cycles | 10 cycles | ss_cold, imaging | schematic |
-| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.24% | tt, imaging, sample 10 | schematic |
-| power_img | at most 4 mW | 2.19 mW | tt, imaging | schematic |
-| power_mon | at most 1.2 mW | 0.569 mW | tt, monitor | schematic |
-| function_tt, residue error over all seven levels | at most 10 mV | 2.08 mV | tt, monitor | schematic |
-| function | at most 10 mV | 2.61 mV | ff_hot, imaging | schematic |
-| model_agreement | at most 2 mV | not built | | |
-| logic_bench, logic_reset | 0 | not built | | |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | |
-| noise (stretch), an estimate from .noise | at most 200 uV | 402 uV, missed | ff_hot, imaging | schematic |
-| sfdr (stretch) | at least 70 dB | not built | | |
-| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.42 mW | tt, imaging, sample 5 | schematic |
-| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.633 mW | tt, monitor, sample 5 | schematic |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 44.7 ns, missed (not settled in its hold) | ff_hot | 19.7 ns (ss_cold) |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 194.4 ns, missed (not settled in its hold) | ff_hot | 72.2 ns (ss_cold) |
+| memory (project row), same step after either sign | at most 1 mV | 2.04 mV, missed | ff_cold, imaging | 0.44 mV (ff_cold, imaging) |
+| phase_margin | at least 55 deg | 65.2 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
+| cm_phase_margin | at least 55 deg | 75.6 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
+| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.214 | ss_cold, monitor | 0.207 (ff_cold, monitor) |
+| dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 67.0 dB | ff_hot, imaging | 78.0 dB (ss_cold, monitor) |
+| startup_level_shift | at most 40 cycles | 26 cycles | ss_hot, imaging | 26 cycles (ss_hot, imaging, see note) |
+| startup_residue | at most 40 cycles | 12 cycles | ss_cold, monitor | 9 cycles (ss_cold and ss_hot, imaging, see note) |
+| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.18% | tt, monitor, sample 2 | 0.26% (tt, imaging, sample 9) |
+| power_img | at most 4 mW | 2.15 mW | tt, imaging | 2.18 mW |
+| power_mon | at most 1.2 mW | 0.548 mW | tt, monitor | 0.567 mW |
+| function_tt, residue error over all seven levels | at most 10 mV | 6.11 mV | tt, imaging | 2.07 mV (tt, imaging) |
+| function | at most 10 mV | 7.66 mV | ff_hot, imaging | 2.29 mV (ff_cold, imaging) |
+| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.36 mW | tt, sample 5 | 2.40 mW |
+| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.607 mW | tt, sample 4 | 0.634 mW |
+| bias_startup (project row), bias generator alone | at most 1 us | 0.014 us | ss_cold, monitor, 200 ns ramp | the same (no OTA in it) |
+| noise (stretch), an estimate from .noise | at most 200 uV | 382 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
+| model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold, sfdr | | not built | | |
 
-In that run, at the typical corner, the common-mode loop through CF has a DC gain of 0.189 in imaging mode and 0.200 in monitor mode, the feedback factor measured at the frozen hold state is 0.114, and the phase margin is 75.7 degrees. The noise estimate splits into about 290 uV from the hold phase and 230 uV frozen at the end of the track phase (tt, imaging). It integrates the .noise output from 1 kHz to 10 GHz and misses its stretch limit by a factor of two. A larger Cc with gm1 raised to match would lower the hold-phase share.
+In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value.
+
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors in both decks, an LVS match of 162 devices and 25 ports, 4,338 fF of extracted wiring capacitance, and ota_dc_gain of 69.1 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt (the faults check passed in 250 s). With the fault the transfer error at tt was 208 mV in imaging mode and 203 mV in monitor mode, in a run outside CI.
+
+Against the schematic, the extracted OTA lowers the measured feedback factor from 0.113 to 0.093 at tt in imaging mode, because the long buses load the summing nodes, and lowers the worst DC gain by 11 dB. The settling, memory and offset changes are described under Layout.
+
+## Layout
+
+The OTA core (`layout/ota.tcl`, 162 devices) is placed with the kit's own device generators in an NMOS row and a PMOS row, each in its own guard ring, with one substrate ground. Each matched pair is split into four units, p n n p in the left half and n p p n in the mirrored right half, with dummies at both ends. The MIM capacitors are columns of the 0.125 pF unit cell, p side on the left and n side mirrored on the right. Each net runs on one metal3 bus in a central channel, and the output buses are kept apart from the summing-node buses (1.3 fF from each output to each summing node). `make layout` draws it, and `make test` draws it again from the script before the sign-off.
+
+![OTA layout](doc/ota_layout.png)
+
+The drawn core has a known weakness. In the stage, the extracted OTA gives a held residue that depends on conversions before the last one, which is why settle_img, settle_mon and memory are missed on the extracted OTA while the same circuit meets them on its schematic. A routing mirrored about the centre line, with every p and n net within 0.9 fF of its twin, gave the same figures, so the asymmetry of the halves is not the cause. The parasitic capacitance on the level-shift and refresh nodes is the next suspect (Design failures, Layout). The extracted stage also carries an output offset of about 5 mV, which raises function_tt from 2.1 mV on the schematic to 6.1 mV.
+
+## Noise
+
+The noise estimate is split by device group in the noise breakdown (`make noise-breakdown`, at tt in imaging mode on the schematics). The hold share is 293 uV, of which the stage 1 CM pairs give 245 uV and the stage 1 NMOS inputs 126 uV, and about 40% of both is flicker noise. The track share is 198 uV, of which the sampler switches give 171 uV. The kT/C noise of the 2.5 pF summing nodes alone refers to about 140 uV at the input, so the 200 uV stretch limit cannot be met at these capacitor sizes.
+
+One attempt was made. The stage 1 CM pairs were sized to the input devices (20/0.3 and 24/0.3 in place of 30/0.3 and 36/0.3). The hold share fell only from 296 to 283 uV at tt in imaging mode, because the CMFB sets the current of the CM pairs and not their width, while the common-mode loop gain through CF rose from 0.18 to 0.26. The attempt was not kept. Both figures come from .noise runs with per-device contributions on the schematics of that day, outside CI.
 
 ## Use
 
-Two commands set up a fresh machine and run the design. Both install the Python packages they need, netlist the schematics and write the testbench stimulus.
+Two commands set up a fresh machine and run the design. Both install the Python packages they need, netlist the schematics, draw the OTA core and write the testbench stimulus.
 
 | Command | What it does |
 | --- | --- |
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
-| `make test` | Runs the unit tests, then `signoff run signoff/tenpull.toml` over every corner and the mismatch samples |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md`, and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
@@ -76,17 +95,19 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 | Testbench | Method | Figures |
 | --- | --- | --- |
-| transfer | 23 conversions: every level at the centre and both edges of its code range, and full scale at both ends, read as the next stage holds them | err_mv |
-| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and again after one of its own sign, timed from phi2 rising against a repeat with the same history and a 2 us hold | settle_ns |
+| transfer | 24 conversions: every level at the centre and both edges of its code range, and full scale at both ends, each full-scale residue also directly after the opposite one, read as the next stage holds them | err_mv |
+| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after the two predecessors | settle_ns, memory_mv |
 | loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
-| startup | 60 cycles from the supply ramp | ls_cycles, res_cycles |
+| startup | 60 cycles from the supply ramp at reltol 1e-4, each level shift averaged over the second half of its sample phase. The testbench fails unless cycles 50 to 60 move by less than a tenth of each band, and the residue must also lie within 10 mV of its ideal value | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
 | power | Mean supply power over ten conversions | power_mw |
 | noise | .noise at the frozen hold state and at the frozen track state, an estimate | noise_uv |
+| bias_startup | The bias generator alone, its lines loaded as the OTA loads them, from a 100 us and a 200 ns supply ramp. The core current is read across the core resistor, and the testbench fails if it stays below 2.5 uA | start_us |
+| ota_gain (signoff/ota.toml) | The extracted OTA alone in a switched-capacitor loop, biased by a replica of kit devices, held at differential outputs of 0 and plus and minus 1 V for 1 us each | dcgain_db |
 
 ## Simulation time
 
-The whole `signoff run` of 2026-12-19 took 22.8 minutes of wall time on 8 cores, 172 CPU-minutes for about 3,100 simulated clock cycles (about 3.3 s of CPU time per cycle, the loop and noise analyses included). The transfer testbench alone runs at 1.7 s of CPU time per cycle on an idle core (ff_hot, imaging). The last `.ci/run` on a clean clone with an empty HOME (2026-12-20, after the settle testbench gained its same-sign steps) took 1286 s of wall time on 8 cores, 1273 s of it in `signoff run`; the apt and pip packages were already on this machine, so their installation took little of the rest.
+That `.ci/run` on a clean clone with an empty HOME took 4609 s of wall time on 8 cores, 3608 s of it in the stage's specification rows. For its first 43 minutes the machine also ran the crossed-corner sweep on five cores and other simulations, so the figure is high. The extracted OTA adds about 4.3 pF of wiring capacitance on many small nets, and the start-up testbench runs at reltol 1e-4. In that run a start-up run took about 13 minutes, a loop run 8 minutes and a settle run 11 minutes of wall time, against 2, 3 and 5 minutes on the schematic at the default tolerance, where the whole `signoff run` took 30 minutes on 8 cores shared with other work. The 30 minute target for CI on 8 cores is missed.
 
 ## Documents
 
@@ -94,3 +115,6 @@ The whole `signoff run` of 2026-12-19 took 22.8 minutes of wall time on 8 cores,
 | --- | --- |
 | `doc/design_review.rst` | Faults found in the plan, their fixes and the testbenches that cover them |
 | `doc/failures.md` | Design failures met while the stage was built, with cause and fix |
+| `doc/crossed_corners.md` | The crossed-corner sweep, with its date, commit and every failure |
+| `doc/noise_breakdown.md` | The noise estimate by device group |
+| `doc/ota_schematic.png`, `doc/ota_layout.png` | The OTA schematic and its layout |

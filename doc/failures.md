@@ -40,6 +40,8 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **The first bus orders coupled the outputs into the stage's own inputs.** The OTA core is wired by one metal3 bus for each net in a central channel. With the first orders of the buses the extracted OTA showed a negative DC gain in its own testbench and the transfer testbench read 18.7 mV of error at tt. The buses now form a block mirrored about the channel's centre (outp to inp on one side, inn to outn on the other) between the quiet vcmo and vcmi buses. Each output then couples 1.3 fF into either summing node, against 15.8 fF in the planted fault that moves the output buses beside the summing-node buses.
 
+**The extracted stage remembers more than the last conversion.** With the drawn OTA in the stage, at tt the rising full-scale step ends 0.7 mV and the falling one more than 1 mV away from a repeat with the same predecessor, and the same step after predecessors of opposite signs differs by up to 2.0 mV (ff_cold), so settle_img, settle_mon and memory are missed although the schematic meets them. The first suspect was the asymmetry of the two halves, whose nets share one channel at different heights (snp and snn differed by about 18 fF). A routing mirrored about the centre line, with every p and n net within 0.9 fF of its twin, gave the same figures at tt (memory 0.85 and 0.72 mV, the falling step 1.42 mV from its repeat), so that was not the cause; it moved the output offset from about +5 mV to about -3 mV. Routings that removed the incidental coupling from the outputs to the cascode sources (28 fF down to 9 fF) rang, with up to 35 mV of transfer error, which suggests that the extracted loop relies on that coupling for its margin. The next suspect is the parasitic capacitance on the level-shift and refresh nodes (about 70 fF on each refresh plate and 100 to 260 fF on gp1, gp2 and x1), which a schematic run with those capacitances added would confirm or rule out. The three rows stand in signoff/pending.
+
 ## Testbenches
 
 **KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU.
