@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from sweeps import crossed
 from tenpull import frozen, loop, noise, raw
 
 CONFIG = Path("sweeps/noise_breakdown.toml")
@@ -115,15 +116,12 @@ def main(argv=None):
     current = raw.load(folder / "noise_dm_i.raw", loop.probes("dm"))
     beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
     mode = "imaging" if float(args.mode) else "monitor"
     lines = [
         "# Noise breakdown",
         "",
         f"The noise estimate of the noise testbench split by device group, at {args.corner} in {mode} mode, "
-        f"run by `make noise-breakdown` on {datetime.date.today().isoformat()} at commit {commit}"
-        f"{' with uncommitted changes' if dirty else ''}. It is an estimate from .noise at the frozen hold and track "
+        f"run by `make noise-breakdown` on {datetime.date.today().isoformat()} at commit {crossed.commit()}. It is an estimate from .noise at the frozen hold and track "
         "states, integrated from 1 kHz to 10 GHz, on the schematics (the OTA not extracted, so that its devices keep "
         f"their names), and it is not a CI gate. The hold state is referred to the input through the gain of 4, the track state "
         f"through CF/CS over the measured feedback factor ({beta:.4f}).",

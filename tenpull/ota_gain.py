@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tenpull import raw
+from tenpull import measure, raw
 
 HOLD_START = 3.05e-6
 HOLD = 1e-6
@@ -25,20 +25,13 @@ class GainError(Exception):
     pass
 
 
-def window_mean(t, v, t_from, t_to):
-    """Time average of v over [t_from, t_to], with the edges interpolated."""
-    if t_from < t[0] or t_to > t[-1]:
-        raise GainError(f"window {t_from:.3e} to {t_to:.3e} s lies outside the run, which ends at {t[-1]:.3e} s")
-    inside = (t > t_from) & (t < t_to)
-    times = np.concatenate(([t_from], t[inside], [t_to]))
-    values = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
-    return float(np.trapezoid(values, times) / (t_to - t_from))
-
-
 def hold_means(t, v):
     """Mean of v over the end of each of the five holds."""
     ends = [HOLD_START + (k + 1) * HOLD - GUARD for k in range(5)]
-    return [window_mean(t, v, end - WINDOW, end) for end in ends]
+    try:
+        return [measure.window_mean(t, v, end - WINDOW, end) for end in ends]
+    except ValueError as error:
+        raise GainError(f"a hold lies outside the run, which ends at {t[-1]:.3e} s ({error})") from error
 
 
 def step_gains(t, vid, vod):
