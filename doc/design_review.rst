@@ -87,7 +87,8 @@ none, and the testbench, row or test that covers it.
      - The start-up count left out the PMOS gate on the refreshed node and the
        bias start, and a long supply ramp would hide both.
      - medium
-     - Refresh capacitor of one third of CLS, a preset while reset is
+     - Refresh capacitor of one third of CLS (CLS1's since made equal to
+       it, see T1), a preset while reset is
        asserted, a fixed 200 ns ramp with cycles counted from its start, and
        every other testbench measuring after cycle 30. The preset sets both
        plates of CLS1 and the PMOS-gate plate of every other level shift from
@@ -157,7 +158,12 @@ none, and the testbench, row or test that covers it.
      - Probing at the fall of phi1e in both histories found the summing-node
        reset too slow (6 ns time constant in a 45 ns phase). The reset
        switches are LVT and wider, and an LVT short joins the summing nodes
-       in the sample phase (design failures, amplifier).
+       in the sample phase (design failures, amplifier). On the extracted
+       OTA a second cause appeared: the wiring of the CLS1 refresh plates
+       took a charge in proportion to the residue at the end of each hold
+       and gave it to CLS1 in the next sample phase. Their nmos drops no
+       longer cross the signal buses, and CR1 equals CLS1 (design failures,
+       layout).
      - Project row memory (settle testbench figure memory_mv) at every corner
        in both modes, test_settle_memory_of_the_worse_polarity.
    * - T2

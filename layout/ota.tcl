@@ -348,11 +348,18 @@ proc row {row table x dir} {
 # and each output lies as far from its own summing node as from the other one. The
 # outputs sit next to the cascode sources, which their Cc ties to them anyway, and
 # never next to x1p or x1n, where a bus-long Miller capacitance would slow the loop.
+# NET@LAYER takes only the pins of NET on that layer. The CLS1 refresh plates r1pb
+# and r1nb float into gp1 in phi1 and carry the charge that wiring coupled to them
+# at the end of phi2; each of their switch drops that crossed the output, x1 and
+# gp2 buses brought a residue-dependent charge and with it a memory of past
+# conversions. Their nmos pins now join on a bus below the channel, which crosses
+# only the drops of their own switches, and one drop links it to the upper bus.
 set buses {
+    r1pb@m2/r1nb@m2
     phi1 phi2 pre phi1_b phi2_b pre_b vcmo
     outp spp snp x1p gp2p gp1p inp inn gp1n gp2n x1n snn spn outn
     vcmi vbp1 vcn vcp vbn2 vbp2 vctl1 vctl2 cm1s cm1g gc1 cm2s cm2g gc2
-    r1pa/r1na r1pb/r1nb r2pa/r2na r2pb/r2nb r3pa/r3na r3pb/r3nb r4pa/r4na r4pb/r4nb r5a r5b r6a r6b
+    r1pa/r1na r1pb@m4/r1nb@m4 r2pa/r2na r2pb/r2nb r3pa/r3na r3pb/r3nb r4pa/r4na r4pb/r4nb r5a r5b r6a r6b
 }
 
 # floor plan
@@ -387,7 +394,7 @@ rect nwell [expr {-$edge_p - 0.8}] [expr {$ring_p_low - 0.8}] [expr {$edge_p + 0
 # capacitor columns: name top bottom units; the n half mirrors the p half
 set caps_above {
     CLS1% in% gp1% 3
-    CR1% r1%a r1%b 1
+    CR1% r1%a r1%b 3
     CLS2%1 x1% gp2% 3
     CLS2%2 x1% gp2% 3
     CR2% r2%a r2%b 2
@@ -441,20 +448,37 @@ foreach {side sign list_below} [list p -1 [concat [sided $caps_below p] $caps_le
 set level 0
 foreach entry $buses {
     set y [expr {$channel + $level * $pitch_bus}]
-    foreach net [split $entry /] {
+    foreach part [split $entry /] {
+        lassign [split $part @] net only
         if {![info exists pins($net)]} { error "bus $net has no pins" }
+        set busy($part) $y
         set xs {}
         foreach item $pins($net) {
             lassign $item x yp layer width
+            if {$only ne "" && $layer ne $only} { continue }
             drop $layer $x $yp $y $width
             if {$layer eq "m2"} { square via2 $x $y 0.14 } else { square via3 $x $y 0.16 }
             lappend xs $x
         }
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.22}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.22}]
+        set busx($part) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        rect m3 [lindex $busx($part) 0] [expr {$y - 0.22}] [lindex $busx($part) 1] [expr {$y + 0.22}]
         set label($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] $y]
     }
     incr level
+}
+# the one link of each split bus: its outermost nmos drop continues to the upper bus
+foreach net {r1pb r1nb} {
+    set far {}
+    foreach item $pins($net) {
+        lassign $item x yp layer width
+        if {$layer eq "m2" && ($far eq "" || abs($x) > abs([lindex $far 0]))} { set far $item }
+    }
+    lassign $far x yp layer width
+    set y $busy($net@m4)
+    drop m2 $x $busy($net@m2) $y $width
+    square via2 $x $y 0.14
+    lassign $busx($net@m4) x0 x1
+    rect m3 [expr {min($x - 0.3, $x0)}] [expr {$y - 0.22}] [expr {max($x + 0.3, $x1)}] [expr {$y + 0.22}]
 }
 foreach net [array names pins] {
     if {![info exists label($net)]} { error "net $net has no bus" }

@@ -104,6 +104,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--corners", help="a subset of the crossed corners, with commas between them")
+    parser.add_argument("--pairs", help="testbench:corner pairs in place of every testbench at every corner, with commas between them")
     parser.add_argument("--out", type=Path, default=Path("build/crossed"))
     parser.add_argument("--output", type=Path, default=Path("doc/crossed_corners.md"))
     parser.add_argument("--jobs", type=int, default=JOBS)
@@ -117,10 +118,18 @@ def main(argv=None):
             raise SystemExit(f"not a crossed corner: {', '.join(unknown)}")
         corners = [corner for corner in corners if corner["name"] in wanted]
     benches = args.benches.split(",")
+    pairs = [(bench, corner["name"]) for bench in benches for corner in corners]
+    if args.pairs:
+        pairs = [tuple(item.split(":", 1)) for item in args.pairs.split(",")]
+        names = {corner["name"] for corner in corners}
+        wrong = [f"{bench}:{corner}" for bench, corner in pairs if bench not in BENCHES or corner not in names]
+        if wrong:
+            raise SystemExit(f"not a testbench and crossed corner: {', '.join(wrong)}")
+        benches = list(dict.fromkeys(bench for bench, _ in pairs))
+        corners = [corner for corner in corners if corner["name"] in {name for _, name in pairs}]
     jobs = min(args.jobs, JOBS)
 
     started = datetime.datetime.now()
-    pairs = [(bench, corner["name"]) for bench in benches for corner in corners]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         running = [pool.submit(simulate, bench, corner, args.out) for bench, corner in pairs]

@@ -6,7 +6,7 @@ tenpull is a class-AB switched-capacitor residue amplifier on SKY130 at 1.8 V. I
 
 where k is the number of ones in the thermometer code t1 to t6. Imaging mode (MODE = 1) converts at 10 MS/s. Monitor mode (MODE = 0) converts at 2.5 MS/s with every amplifier current a quarter.
 
-The amplifier is a two-stage push-pull OTA with cascode compensation, complementary in both stages. Each PMOS gate takes its bias through a MIM level-shift capacitor, which a capacitor of one third its size refreshes from the bias references on the non-overlapping phases, so both devices of each pair conduct at 1.7 V without a tail current source. Each stage has its own switched-capacitor CMFB, acting on an NMOS and a level-shifted PMOS common-mode pair.
+The amplifier is a two-stage push-pull OTA with cascode compensation, complementary in both stages. Each PMOS gate takes its bias through a MIM level-shift capacitor, which a refresh capacitor (equal to it for CLS1, a third of it for CLS2) charges to the bias references in the hold phase and lays across it in the sample phase, so both devices of each pair conduct at 1.7 V without a tail current source. Each stage has its own switched-capacitor CMFB, acting on an NMOS and a level-shifted PMOS common-mode pair.
 
 ```
             vinp,vinn (200 ohm)        t1..t6           vrefp,vrefn

@@ -40,7 +40,7 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **The first bus orders coupled the outputs into the stage's own inputs.** The OTA core is wired by one metal3 bus for each net in a central channel. With the first orders of the buses the extracted OTA showed a negative DC gain in its own testbench and the transfer testbench read 18.7 mV of error at tt. The buses now form a block mirrored about the channel's centre (outp to inp on one side, inn to outn on the other) between the quiet vcmo and vcmi buses. Each output then couples 1.3 fF into either summing node, against 15.8 fF in the planted fault that moves the output buses beside the summing-node buses.
 
-**The extracted stage remembers more than the last conversion.** With the drawn OTA in the stage, at tt the rising full-scale step ends 0.7 mV and the falling one more than 1 mV away from a repeat with the same predecessor, and the same step after predecessors of opposite signs differs by up to 2.0 mV (ff_cold), so settle_img, settle_mon and memory are missed although the schematic meets them. The first suspect was the asymmetry of the two halves, whose nets share one channel at different heights (snp and snn differed by about 18 fF). A routing mirrored about the centre line, with every p and n net within 0.9 fF of its twin, gave the same figures at tt (memory 0.85 and 0.72 mV, the falling step 1.42 mV from its repeat), so that was not the cause; it moved the output offset from about +5 mV to about -3 mV. Routings that removed the incidental coupling from the outputs to the cascode sources (28 fF down to 9 fF) rang, with up to 35 mV of transfer error, which suggests that the extracted loop relies on that coupling for its margin. The next suspect is the parasitic capacitance on the level-shift and refresh nodes (about 70 fF on each refresh plate and 100 to 260 fF on gp1, gp2 and x1), which a schematic run with those capacitances added would confirm or rule out. The three rows stand in signoff/pending.
+**The extracted stage remembered more than the last conversion.** With the drawn OTA in the stage, at tt the falling full-scale step ended more than 1 mV away from its 2 us repeat, and the same step after predecessors of opposite signs differed by up to 2.0 mV (ff_cold), so settle_img, settle_mon and memory were missed although the schematic met them. A routing mirrored about the centre line, with every p and n net within 0.9 fF of its twin, gave the same figures at tt, so the asymmetry of the halves was not the cause (first attempt). A probe deck then ran the stage with the extracted OTA and with copies of it from which groups of parasitic capacitors were removed, and compared a full-scale step after four conversions of one sign with the same step after one of that sign and three of the other. The difference was 1.9 mV with every capacitor and 0.02 mV with those of gp1 and the CLS1 refresh plates removed; among those, the capacitors from r1pb and r1nb to the outputs, x1, gp2 and the cascode sources alone carried it (0.01 to 0.03 mV without them, up to 2.1 mV with them). The refresh plate r1pb is charged to vbp1 in phi2 and joins gp1p in phi1, so any charge that wiring couples onto it when its switch opens at the end of phi2 goes into CLS1, and the CLS1 refresh gives it back over several cycles. Each of the four nmos drops of r1pb crossed the output, x1 and gp2 buses on their way to the r1pb bus at the top of the channel, so r1pb took 0.3 fF from outp, 0.6 fF from x1p and 1.1 fF from gp2p, and a charge in proportion to the residue. The nmos pins of r1pb and r1nb now join on a bus below the channel, which crosses only the drops of their own switches, and one drop links it to the upper bus (r1pb to outp 0.075 fF, to x1p 0.135 fF); CR1 is three units instead of one, equal to CLS1, because the level-shift error from such a charge goes as that charge over CR1 (second attempt). At tt the settle testbench then gives 17.6 and 56.6 ns (imaging, monitor) and memory 0.16 and 0.28 mV, against 43.8 and 193.7 ns and 0.85 and 0.72 mV before (`signoff sim signoff/tenpull.toml settle --corner tt`, extracted OTA, outside CI).
 
 ## Testbenches
 
