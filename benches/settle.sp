@@ -7,7 +7,9 @@ tenpull settling testbench
 .include build/stim/settle.sp
 xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
 
-.options klu
+* the 1 mV settling band and memory_mv are 0.1% of the step, which the default
+* tolerance of 0.1% does not resolve (1.15 mV of memory at ff_cold, 0.08 mV at 1e-4)
+.options klu reltol=1e-4
 .tran 0.05n {tstop} 0 {per/100} uic
 .save v(voutp) v(voutn) v(xdut.xcore.phi2)
 

@@ -59,3 +59,5 @@ Each entry is a failure met while the stage was designed, with its cause and the
 **A settling step was compared with a final value of another history.** Timed after a conversion of its own sign, a +1 V step at ss_cold in imaging mode ended 4.3 mV from the 2 us value taken after a -1 V conversion, because the held residue keeps about 0.2% of the previous one. Each step now has its own 2 us repeat with the same history.
 
 **The start-up testbench read the simulator's tolerance as movement.** At ss_cold the level shift of CLS1 is only 10 mV, so a tenth of its 5% band is 50 uV. Read at one point before the end of each monitor-mode sample phase, between time steps of up to 16 ns, it jumped by 50 to 60 uV in a pattern that repeated every four cycles and failed the stillness check, although the circuit had settled. With reltol of 1e-4 the same run moved by less than 1 uV over cycles 50 to 60. The start-up testbench now runs at reltol 1e-4, at about 2.4 times the CPU time, and each level shift is averaged over the second half of its sample phase.
+
+**The settle testbench read the simulator's tolerance as memory.** After the refresh-plate fix, the extracted stage at ff_cold still gave memory 1.15 mV in imaging mode and an unsettled falling step in monitor mode. The same deck run again gave the same figures to the last digit, and at reltol 1e-4 it gave 0.06 and 0.08 mV between the two predecessors (0.05 mV between each step and its repeat). The settling band and memory_mv are 0.1% of the step, the size of ngspice's default relative tolerance. The settle testbench now runs at reltol 1e-4, at about 1.7 times the CPU time (415 s against 695 s for that run).
