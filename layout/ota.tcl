@@ -348,6 +348,8 @@ proc row {row table x dir} {
 # and each output lies as far from its own summing node as from the other one. The
 # outputs sit next to the cascode sources, which their Cc ties to them anyway, and
 # never next to x1p or x1n, where a bus-long Miller capacitance would slow the loop.
+# The quiet cascode biases vcn and vcp part gp1 from gp2: side by side, 14.6 fF from
+# gp2 to gp1 fed stage 1's own output back to its PMOS input and cost 10 dB of gain.
 # NET@LAYER takes only the pins of NET on that layer. The CLS1 refresh plates r1pb
 # and r1nb float into gp1 in phi1 and carry the charge that wiring coupled to them
 # at the end of phi2; each of their switch drops that crossed the output, x1 and
@@ -357,8 +359,8 @@ proc row {row table x dir} {
 set buses {
     r1pb@m2/r1nb@m2
     phi1 phi2 pre phi1_b phi2_b pre_b vcmo
-    outp spp snp x1p gp2p gp1p inp inn gp1n gp2n x1n snn spn outn
-    vcmi vbp1 vcn vcp vbn2 vbp2 vctl1 vctl2 cm1s cm1g gc1 cm2s cm2g gc2
+    outp spp snp x1p gp2p vcn gp1p inp inn gp1n vcp gp2n x1n snn spn outn
+    vcmi vbp1 vbn2 vbp2 vctl1 vctl2 cm1s cm1g gc1 cm2s cm2g gc2
     r1pa/r1na r1pb@m4/r1nb@m4 r2pa/r2na r2pb/r2nb r3pa/r3na r3pb/r3nb r4pa/r4na r4pb/r4nb r5a r5b r6a r6b
 }
 

@@ -70,7 +70,7 @@ The OTA core (`layout/ota.tcl`, 162 devices) is placed with the kit's own device
 
 ![OTA layout](doc/ota_layout.png)
 
-The drawn core has a known weakness. In the stage, the extracted OTA gives a held residue that depends on conversions before the last one, which is why settle_img, settle_mon and memory are missed on the extracted OTA while the same circuit meets them on its schematic. A routing mirrored about the centre line, with every p and n net within 0.9 fF of its twin, gave the same figures, so the asymmetry of the halves is not the cause. The parasitic capacitance on the level-shift and refresh nodes is the next suspect (Design failures, Layout). The extracted stage also carries an output offset of about 5 mV, which raises function_tt from 2.1 mV on the schematic to 6.1 mV.
+The refresh plates of CLS1 (r1pb and r1nb) join gp1 in every sample phase, so any charge that wiring couples onto them at the end of a hold goes into the level shift of the input pair and stays for several conversions. Their nmos switch pins therefore join on a bus below the channel, which crosses only the drops of their own switches, and a single drop links that bus to the upper one (Design failures, Layout). Before this, the extracted stage missed settle_img, settle_mon and memory although its schematic met them.
 
 ## Noise
 

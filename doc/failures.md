@@ -42,6 +42,8 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **The extracted stage remembered more than the last conversion.** With the drawn OTA in the stage, at tt the falling full-scale step ended more than 1 mV away from its 2 us repeat, and the same step after predecessors of opposite signs differed by up to 2.0 mV (ff_cold), so settle_img, settle_mon and memory were missed although the schematic met them. A routing mirrored about the centre line, with every p and n net within 0.9 fF of its twin, gave the same figures at tt, so the asymmetry of the halves was not the cause (first attempt). A probe deck then ran the stage with the extracted OTA and with copies of it from which groups of parasitic capacitors were removed, and compared a full-scale step after four conversions of one sign with the same step after one of that sign and three of the other. The difference was 1.9 mV with every capacitor and 0.02 mV with those of gp1 and the CLS1 refresh plates removed; among those, the capacitors from r1pb and r1nb to the outputs, x1, gp2 and the cascode sources alone carried it (0.01 to 0.03 mV without them, up to 2.1 mV with them). The refresh plate r1pb is charged to vbp1 in phi2 and joins gp1p in phi1, so any charge that wiring couples onto it when its switch opens at the end of phi2 goes into CLS1, and the CLS1 refresh gives it back over several cycles. Each of the four nmos drops of r1pb crossed the output, x1 and gp2 buses on their way to the r1pb bus at the top of the channel, so r1pb took 0.3 fF from outp, 0.6 fF from x1p and 1.1 fF from gp2p, and a charge in proportion to the residue. The nmos pins of r1pb and r1nb now join on a bus below the channel, which crosses only the drops of their own switches, and one drop links it to the upper bus (r1pb to outp 0.075 fF, to x1p 0.135 fF); CR1 is three units instead of one, equal to CLS1, because the level-shift error from such a charge goes as that charge over CR1 (second attempt). At tt the settle testbench then gives 17.6 and 56.6 ns (imaging, monitor) and memory 0.16 and 0.28 mV, against 43.8 and 193.7 ns and 0.85 and 0.72 mV before (`signoff sim signoff/tenpull.toml settle --corner tt`, extracted OTA, outside CI).
 
+**Stage 1 fed its own output back to its PMOS input through the channel.** With the extracted OTA the stage's dc_gain row read 67.0 dB at worst against 78.0 dB on the schematic, the OTA alone 69.1 dB, and at the crossed corner ff_hot_lv (ff, 85 C, 1.7 V) the row fell to 65.5 dB against 66 dB. The buses of gp1 and gp2 ran side by side across the channel, 14.6 fF from gp2p to gp1p against 0.3 fF to gp1n. gp2 follows x1, so a fraction of stage 1's output came back onto the PMOS input gate, which CLS1 and about 125 fF of wiring hold, and closed a local loop that caps the gain of stage 1. The quiet cascode biases vcn and vcp now run between gp1 and gp2 on each side, and the OTA alone gives 75.0 dB at worst (signoff/ota.toml, outside CI).
+
 ## Testbenches
 
 **KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU.
