@@ -121,6 +121,10 @@ none, and the testbench, row or test that covers it.
      - The OTA core is drawn by layout/ota.tcl, and its extraction
        (capacitance only) stands in every testbench of the models
        configuration, held to the same limits at every corner in both modes.
+       The extraction found two couplings that the schematic cannot show:
+       the CLS1 refresh plates took charge from the signal buses (memory),
+       and gp2 beside gp1 capped the gain of stage 1 (design failures,
+       layout); both routings were changed.
      - Every row of signoff/tenpull.toml on the extracted OTA, and
        signoff/ota.toml (DRC, LVS and row ota_dc_gain on the OTA alone).
    * - S2

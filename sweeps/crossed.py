@@ -70,7 +70,7 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def document(benches, corners, table, misses, netlists, started):
+def document(benches, corners, table, misses, netlists, started, stamp, pairs=None):
     if len(benches) > 1:
         subject = f"The {', '.join(benches[:-1])} and {benches[-1]} testbenches are"
     else:
@@ -81,7 +81,9 @@ def document(benches, corners, table, misses, netlists, started):
         "allow but the locked corners do not hold. The sweep gates nothing. It is run by `make crossed` "
         "from the configuration in `sweeps/crossed.toml`."
     )
-    lines += ["", f"Run of {started:%Y-%m-%d} on commit {commit()}."]
+    if pairs:
+        lines += ["", f"This run covers only the pairs `python3 sweeps/crossed.py --pairs {pairs}`."]
+    lines += ["", f"Run of {started:%Y-%m-%d} on commit {stamp}."]
     lines += [f"Netlists as signoff reports them: {'; '.join(sorted(netlists)) or 'not reported'}."]
     lines += ["", "## Corners", ""]
     lines += ["| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |", "| --- | --- | --- | --- | --- |"]
@@ -130,6 +132,8 @@ def main(argv=None):
     jobs = min(args.jobs, JOBS)
 
     started = datetime.datetime.now()
+    # the sources simulated are those when the sweep starts, not when the document is written
+    stamp = commit()
     results = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         running = [pool.submit(simulate, bench, corner, args.out) for bench, corner in pairs]
@@ -147,7 +151,7 @@ def main(argv=None):
         if missed:
             misses.append((*key, missed))
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(document(benches, corners, table, misses, netlists, started))
+    args.output.write_text(document(benches, corners, table, misses, netlists, started, stamp, args.pairs))
     print(f"{len(table)} runs written to {args.output}, {broken} of them failed or crashed")
     return 1 if broken else 0
 

@@ -34,35 +34,35 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit fd96557 (2026-12-20), with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 6b3e7a3 (2026-12-20), with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 44.7 ns, missed (not settled in its hold) | ff_hot | 19.7 ns (ss_cold) |
-| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 194.4 ns, missed (not settled in its hold) | ff_hot | 72.2 ns (ss_cold) |
-| memory (project row), same step after either sign | at most 1 mV | 2.04 mV, missed | ff_cold, imaging | 0.44 mV (ff_cold, imaging) |
-| phase_margin | at least 55 deg | 65.2 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
-| cm_phase_margin | at least 55 deg | 75.6 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
-| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.214 | ss_cold, monitor | 0.207 (ff_cold, monitor) |
-| dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 67.0 dB | ff_hot, imaging | 78.0 dB (ss_cold, monitor) |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 26.6 ns | ss_cold | 19.7 ns (ss_cold) |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 76.8 ns | ss_cold | 72.2 ns (ss_cold) |
+| memory (project row), same step after either sign | at most 1 mV | 0.50 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
+| phase_margin | at least 55 deg | 65.0 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
+| cm_phase_margin | at least 55 deg | 75.2 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
+| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.210 | ss_cold, monitor | 0.207 (ff_cold, monitor) |
+| dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 72.2 dB | ff_hot, imaging | 78.0 dB (ss_cold, monitor) |
 | startup_level_shift | at most 40 cycles | 26 cycles | ss_hot, imaging | 26 cycles (ss_hot, imaging, see note) |
-| startup_residue | at most 40 cycles | 12 cycles | ss_cold, monitor | 9 cycles (ss_cold and ss_hot, imaging, see note) |
-| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.18% | tt, monitor, sample 2 | 0.26% (tt, imaging, sample 9) |
+| startup_residue | at most 40 cycles | 11 cycles | ss_cold, imaging | 9 cycles (ss_cold and ss_hot, imaging, see note) |
+| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.11% | tt, imaging, sample 10 | 0.26% (tt, imaging, sample 9) |
 | power_img | at most 4 mW | 2.15 mW | tt, imaging | 2.18 mW |
-| power_mon | at most 1.2 mW | 0.548 mW | tt, monitor | 0.567 mW |
-| function_tt, residue error over all seven levels | at most 10 mV | 6.11 mV | tt, imaging | 2.07 mV (tt, imaging) |
-| function | at most 10 mV | 7.66 mV | ff_hot, imaging | 2.29 mV (ff_cold, imaging) |
+| power_mon | at most 1.2 mW | 0.547 mW | tt, monitor | 0.567 mW |
+| function_tt, residue error over all seven levels | at most 10 mV | 5.36 mV | tt, imaging | 2.07 mV (tt, imaging) |
+| function | at most 10 mV | 5.81 mV | ff_cold, imaging | 2.29 mV (ff_cold, imaging) |
 | clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.36 mW | tt, sample 5 | 2.40 mW |
-| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.607 mW | tt, sample 4 | 0.634 mW |
+| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.606 mW | tt, sample 5 | 0.634 mW |
 | bias_startup (project row), bias generator alone | at most 1 us | 0.014 us | ss_cold, monitor, 200 ns ramp | the same (no OTA in it) |
-| noise (stretch), an estimate from .noise | at most 200 uV | 382 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
+| noise (stretch), an estimate from .noise | at most 200 uV | 341 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
 | model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold, sfdr | | not built | | |
 
-In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value.
+In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
-signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors in both decks, an LVS match of 162 devices and 25 ports, 4,338 fF of extracted wiring capacitance, and ota_dc_gain of 69.1 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt (the faults check passed in 250 s). With the fault the transfer error at tt was 208 mV in imaging mode and 203 mV in monitor mode, in a run outside CI.
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors in both decks, an LVS match of 162 devices and 25 ports, 4,365 fF of extracted wiring capacitance, and ota_dc_gain of 75.0 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt (the faults check passed in 236 s). With the fault on the earlier bus order the transfer error at tt was 208 mV in imaging mode and 203 mV in monitor mode, in a run outside CI; on the present order only the faults check was run.
 
-Against the schematic, the extracted OTA lowers the measured feedback factor from 0.113 to 0.093 at tt in imaging mode, because the long buses load the summing nodes, and lowers the worst DC gain by 11 dB. The settling, memory and offset changes are described under Layout.
+Against the schematic, the extracted OTA lowers the worst DC gain of the stage from 78.0 to 72.2 dB and the worst phase margin from 73.1 to 65.0 deg. The loop testbench reads the feedback factor as 0.156 at tt in imaging mode against 0.113 on the schematic; it divides the return ratio by the OTA's own gain from its gates, and that change has not been traced. The couplings found and mended in the drawn core are described under Layout.
 
 ## Layout
 
@@ -87,7 +87,7 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md`, and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
@@ -107,7 +107,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-That `.ci/run` on a clean clone with an empty HOME took 4609 s of wall time on 8 cores, 3608 s of it in the stage's specification rows. For its first 43 minutes the machine also ran the crossed-corner sweep on five cores and other simulations, so the figure is high. The extracted OTA adds about 4.3 pF of wiring capacitance on many small nets, and the start-up testbench runs at reltol 1e-4. In that run a start-up run took about 13 minutes, a loop run 8 minutes and a settle run 11 minutes of wall time, against 2, 3 and 5 minutes on the schematic at the default tolerance, where the whole `signoff run` took 30 minutes on 8 cores shared with other work. The 30 minute target for CI on 8 cores is missed.
+That `.ci/run` on a clean clone of commit 6b3e7a3 with an empty HOME took 5758 s of wall time on 8 cores, 4768 s of it in the stage's specification rows. For its first 65 minutes the machine also ran part of the crossed-corner sweep on five cores, and for its first 30 minutes a faults check of its own, so the figure is high. The extracted OTA adds about 4.4 pF of wiring capacitance on many small nets, and the start-up and settle testbenches run at reltol 1e-4 (a settle run took about 11.5 minutes at ff_cold outside CI, against about 7 minutes at the default tolerance). The 30 minute target for CI on 8 cores is missed.
 
 ## Documents
 
@@ -116,5 +116,6 @@ That `.ci/run` on a clean clone with an empty HOME took 4609 s of wall time on 8
 | `doc/design_review.rst` | Faults found in the plan, their fixes and the testbenches that cover them |
 | `doc/failures.md` | Design failures met while the stage was built, with cause and fix |
 | `doc/crossed_corners.md` | The crossed-corner sweep, with its date, commit and every failure |
+| `doc/crossed_corners_extracted.md` | Twelve testbench and corner pairs of that sweep run again on the extracted OTA (`python3 sweeps/crossed.py --pairs`) |
 | `doc/noise_breakdown.md` | The noise estimate by device group |
 | `doc/ota_schematic.png`, `doc/ota_layout.png` | The OTA schematic and its layout |

@@ -18,6 +18,17 @@ Two cases miss a row, both at -20 C and 1.7 V with one device type slow.
 
 Every other run met its rows: transfer at most 3.09 mV (sf_cold_lv, imaging), settling at most 21.3 ns in imaging and 77.9 ns in monitor mode, memory otherwise at most 0.66 mV, start-up of the level shifts at most 33 cycles (fs_hot_lv, imaging), and phase margin at least 74.9 degrees with DC gain at least 76.2 dB at the three corners where the loop testbench ran.
 
+## Rerun on the extracted OTA
+
+After the OTA was drawn, its CLS1 refresh routing changed, CR1 grew to three units and the settle testbench moved to reltol 1e-4, twelve testbench and corner pairs were run again on the extracted OTA of commit 6b3e7a3 (`python3 sweeps/crossed.py --pairs ...`, 24 runs, 2026-12-20). Their table is in the crossed corners document of the extracted OTA (`doc/crossed_corners_extracted.md`). Its header reads "with uncommitted changes" because doc/design_review.rst had been edited by the time the document was written; the runs simulated the sources of 6b3e7a3, and the sweep now stamps the commit when it starts. That run covered the two cases missed above, the ten runs not made above, and the loop testbench at ff_hot_lv, where a run on an earlier drawing of the OTA had given dc_gain 65.5 dB against 66 dB (the gp1 and gp2 buses side by side, Design failures, Layout).
+
+- sf_cold_lv, memory: 0.28 mV in imaging mode and 0.11 mV in monitor mode against 1 mV, met. Settling 24.5 and 69.2 ns.
+- fs_cold_lv, startup in imaging mode: still missed. The CMFB 2 level shift (gc2 to cmfb2) moves 0.92 mV over cycles 50 to 60 against a tenth of its 8.6 mV band, so the testbench gives no figure; in monitor mode the level shifts settle in 27 cycles. It stands in signoff/pending as crossed_startup_fs_cold_lv. One attempt is recorded (larger CR4 and CR6, above); none was made on the extracted OTA.
+- loop at the nine corners not run above and at ff_hot_lv: phase margin at least 65.1 deg, DC gain at least 70.6 dB (ff_hot_lv, imaging), common-mode margin at least 74.4 deg, CF common-mode gain at most 0.23, all met.
+- startup at ff_rchigh_hot: 12 and 5 cycles, met.
+
+The transfer testbench and the other settle and startup pairs were not run again on the extracted OTA.
+
 ## Corners
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
