@@ -51,6 +51,7 @@ doc/ota_layout.png: build/layout/ota.gds layout/plot.py
 
 # the schematic as xschem prints it, on a virtual display
 doc/ota_schematic.png: cells/ota.sch
+	@mkdir -p build
 	timeout 120 xvfb-run -a -s "-screen 0 1600x1200x24" xschem --rcfile $(XSCHEMRC) \
 		--tcl 'set dark_colorscheme 0' --command "xschem print png $(CURDIR)/$@ 3000 740; exit" $< > build/schematic_png.log 2>&1
 	@test -s $@ || { tail -5 build/schematic_png.log; echo "xschem wrote no $@"; exit 1; }

@@ -468,8 +468,10 @@ foreach entry $buses {
     }
     incr level
 }
-# the one link of each split bus: its outermost nmos drop continues to the upper bus
-foreach net {r1pb r1nb} {
+# the one link of each bus split by layer: its outermost nmos drop continues to the upper bus
+foreach part [array names busy *@m4] {
+    set net [lindex [split $part @] 0]
+    if {![info exists busy($net@m2)]} { error "bus $part has no nmos part to link to" }
     set far {}
     foreach item $pins($net) {
         lassign $item x yp layer width

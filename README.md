@@ -66,7 +66,7 @@ Against the schematic, the extracted OTA lowers the worst DC gain of the stage f
 
 ## Layout
 
-The OTA core (`layout/ota.tcl`, 162 devices) is placed with the kit's own device generators in an NMOS row and a PMOS row, each in its own guard ring, with one substrate ground. Each matched pair is split into four units, p n n p in the left half and n p p n in the mirrored right half, with dummies at both ends. The MIM capacitors are columns of the 0.125 pF unit cell, p side on the left and n side mirrored on the right. Each net runs on one metal3 bus in a central channel, and the output buses are kept apart from the summing-node buses (1.3 fF from each output to each summing node). `make layout` draws it, and `make test` draws it again from the script before the sign-off.
+The OTA core (`layout/ota.tcl`, 162 devices) is placed with the kit's own device generators in an NMOS row and a PMOS row, each in its own guard ring, with one substrate ground. Each matched pair is split into four units, p n n p in the left half and n p p n in the mirrored right half, with dummies at both ends. The MIM capacitors are columns of the 0.125 pF unit cell, p side on the left and n side mirrored on the right. Each net runs on one metal3 bus in a central channel, and the output buses are kept apart from the summing-node buses (1.1 to 1.4 fF from each output to each summing node in the extraction of commit 6b3e7a3). `make layout` draws it, and `make test` draws it again from the script before the sign-off.
 
 ![OTA layout](doc/ota_layout.png)
 
