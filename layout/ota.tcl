@@ -202,6 +202,8 @@ set pair_p {
 }
 # Switches: name type l wn wp drain gate source. Each is an nmos in row n; a pfet
 # of width wp on the complementary clock is placed for it in row p, none where wp is 0.
+# The nmos of each gate that passes vbn2, vctl1, vctl2 or vcmo (0.76 to 0.85 V) is LVT:
+# a standard one stalls there at fs, -20 C and 1.7 V.
 set switches {
     MS1%raa nfet_01v8 0.15 1.5 3 r1%a phi2 vcmi
     MS1%rab nfet_01v8 0.15 1.5 3 r1%a pre vcmi
@@ -211,34 +213,34 @@ set switches {
     MS1%cab nfet_01v8 0.15 1.5 3 r1%a pre in%
     MS1%cba nfet_01v8 0.15 1.5 3 r1%b phi1 gp1%
     MS1%cbb nfet_01v8 0.15 1.5 3 r1%b pre gp1%
-    MS2%raa nfet_01v8 0.15 0.5 1 r2%a phi2 vbn2
+    MS2%raa nfet_01v8_lvt 0.15 1 1 r2%a phi2 vbn2
     MS2%rba nfet_01v8 0.15 0.5 1 r2%b phi2 vbp2
     MS2%rbb nfet_01v8 0.15 0.5 1 r2%b pre vbp2
-    MS2%caa nfet_01v8 0.15 0.5 1 r2%a phi1 x1%
+    MS2%caa nfet_01v8_lvt 0.15 1 1 r2%a phi1 x1%
     MS2%cba nfet_01v8 0.15 0.5 1 r2%b phi1 gp2%
     MS2%cbb nfet_01v8 0.15 0.5 1 r2%b pre gp2%
-    MS3%raa nfet_01v8 0.15 0.5 1 r3%a phi2 vbn2
-    MS3%rba nfet_01v8 0.15 0.5 1 r3%b phi2 vctl1
-    MS3%caa nfet_01v8 0.15 0.5 1 r3%a phi1 x1%
-    MS3%cba nfet_01v8 0.15 0.5 1 r3%b phi1 cm1s
-    MS4%raa nfet_01v8 0.15 0.5 1 r4%a phi2 vcmo
-    MS4%rba nfet_01v8 0.15 0.5 1 r4%b phi2 vctl2
-    MS4%caa nfet_01v8 0.15 0.5 1 r4%a phi1 out%
-    MS4%cba nfet_01v8 0.15 0.5 1 r4%b phi1 cm2s
+    MS3%raa nfet_01v8_lvt 0.15 1 1 r3%a phi2 vbn2
+    MS3%rba nfet_01v8_lvt 0.15 1 1 r3%b phi2 vctl1
+    MS3%caa nfet_01v8_lvt 0.15 1 1 r3%a phi1 x1%
+    MS3%cba nfet_01v8_lvt 0.15 1 1 r3%b phi1 cm1s
+    MS4%raa nfet_01v8_lvt 0.15 1 1 r4%a phi2 vcmo
+    MS4%rba nfet_01v8_lvt 0.15 1 1 r4%b phi2 vctl2
+    MS4%caa nfet_01v8_lvt 0.15 1 1 r4%a phi1 out%
+    MS4%cba nfet_01v8_lvt 0.15 1 1 r4%b phi1 cm2s
 }
 set cmfb_left {
-    MS5raa nfet_01v8 0.15 0.5 1 r5a phi2 vctl1
+    MS5raa nfet_01v8_lvt 0.15 1 1 r5a phi2 vctl1
     MS5rba nfet_01v8 0.15 0.5 1 r5b phi2 vbp1
     MS5rbb nfet_01v8 0.15 0.5 1 r5b pre vbp1
-    MS5caa nfet_01v8 0.15 0.5 1 r5a phi1 cm1g
+    MS5caa nfet_01v8_lvt 0.15 1 1 r5a phi1 cm1g
     MS5cba nfet_01v8 0.15 0.5 1 r5b phi1 gc1
     MS5cbb nfet_01v8 0.15 0.5 1 r5b pre gc1
 }
 set cmfb_right {
-    MS6raa nfet_01v8 0.15 0.5 1 r6a phi2 vctl2
+    MS6raa nfet_01v8_lvt 0.15 1 1 r6a phi2 vctl2
     MS6rba nfet_01v8 0.15 0.5 1 r6b phi2 vbp2
     MS6rbb nfet_01v8 0.15 0.5 1 r6b pre vbp2
-    MS6caa nfet_01v8 0.15 0.5 1 r6a phi1 cm2g
+    MS6caa nfet_01v8_lvt 0.15 1 1 r6a phi1 cm2g
     MS6cba nfet_01v8 0.15 0.5 1 r6b phi1 gc2
     MS6cbb nfet_01v8 0.15 0.5 1 r6b pre gc2
 }
