@@ -184,9 +184,14 @@ none, and the testbench, row or test that covers it.
      - medium
      - Every refresh and preset switch of the OTA is a transmission gate.
        At the kit's fs corner the nfets passing 0.8 V stalled as well, which
-       is why the NMOS-level switches got a pfet too.
+       is why the NMOS-level switches got a pfet too. At fs, -20 C and 1.7 V
+       a standard gate of 0.5 and 1 um still passed 0.81 V with a time
+       constant near 60 ns, and the CMFB 2 level shift was still moving at
+       cycle 60; the gates that pass vbn2, vctl1, vctl2 and vcmo (0.76 to
+       0.85 V) now have an LVT nfet of 1/0.15.
      - Rows startup_level_shift and startup_residue at the locked corners,
-       the crossed-corner sweep (``make crossed``).
+       the crossed-corner sweep (``make crossed``) and its start-up rerun at
+       the cold crossed corners (``--pairs startup:fs_cold_lv,...``).
    * - T4
      - The settle testbench timed a same-sign step against a repeat whose own
        predecessor was stretched too, and fell back to timing the repeat

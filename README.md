@@ -30,7 +30,7 @@ The amplifier is a two-stage push-pull OTA with cascode compensation, complement
 
 The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads.
 
-Every refresh and preset switch of the OTA is a transmission gate, because a single nfet passing a PMOS-gate level, or about 0.8 V at a skewed cold corner, is nearly off at 1.7 V. The summing nodes are reset by LVT switches and shorted to each other in the sample phase, so the kick of the previous conversion is gone before phi1e falls.
+Every refresh and preset switch of the OTA is a transmission gate, because a single nfet passing a PMOS-gate level, or about 0.8 V at a skewed cold corner, is nearly off at 1.7 V. Those that pass vbn2, vctl1, vctl2 and vcmo (0.76 to 0.85 V) have an LVT nfet, because at fs, -20 C and 1.7 V a standard gate of that size passed 0.81 V with a time constant near 60 ns. The summing nodes are reset by LVT switches and shorted to each other in the sample phase, so the kick of the previous conversion is gone before phi1e falls.
 
 ## Results
 

@@ -14,7 +14,7 @@ Two cases miss a row, both at -20 C and 1.7 V with one device type slow.
 | Corner | Row | Figure | Mechanism found |
 | --- | --- | --- | --- |
 | sf_cold_lv | memory, imaging mode | 1.09 mV against 1 mV | A probe of the summing nodes at the fall of phi1e (conversions after -1 V and after +1 V) still shows a differential that depends on the previous residue (0.20 mV apart, about ten times that in the residue) and a bottom-plate differential 0.25 mV apart. The LVT reset switches and the summing-node short brought ss_cold from 4.3 mV to 0.13 mV, but at this corner the reset and the input tracking are still not complete in the 45 ns sample phase. |
-| fs_cold_lv | startup stillness, imaging mode | the CMFB 2 level shift (gc2 to cmfb2) moves 0.92 mV over cycles 50 to 60 against 0.90 mV | The level shift converges by about 11% a cycle. Every switch conducts (each refresh plate reaches its reference within 2 mV), and larger refresh capacitors for CR4 and CR6 did not speed it up, so the slow mode lies in the coupling of the CMFB 2 level shift with the output common-mode loop, whose level differs by 120 mV between the sample and hold phases. ls_cycles would be about 36 against 40. |
+| fs_cold_lv | startup stillness, imaging mode | the CMFB 2 level shift (gc2 to cmfb2) moves 0.92 mV over cycles 50 to 60 against 0.90 mV | The level shift converges by about 11% a cycle. Read at first as a coupling with the output common-mode loop, because the refresh plates seemed to reach their references and larger refresh capacitors for CR4 and CR6 did not speed it up. A later probe with the refresh plates saved found the cause in the refresh gate of CR6, which passes vctl2 at 0.81 V too slowly (Rerun with LVT refresh gates, below). ls_cycles would be about 36 against 40. |
 
 Every other run met its rows: transfer at most 3.09 mV (sf_cold_lv, imaging), settling at most 21.3 ns in imaging and 77.9 ns in monitor mode, memory otherwise at most 0.66 mV, start-up of the level shifts at most 33 cycles (fs_hot_lv, imaging), and phase margin at least 74.9 degrees with DC gain at least 76.2 dB at the three corners where the loop testbench ran.
 
