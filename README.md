@@ -117,5 +117,6 @@ That `.ci/run` on a clean clone of commit 6b3e7a3 with an empty HOME took 5758 s
 | `doc/failures.md` | Design failures met while the stage was built, with cause and fix |
 | `doc/crossed_corners.md` | The crossed-corner sweep, with its date, commit and every failure |
 | `doc/crossed_corners_extracted.md` | Twelve testbench and corner pairs of that sweep run again on the extracted OTA (`python3 sweeps/crossed.py --pairs`) |
+| `doc/crossed_corners_lvt.md` | The start-up testbench at three cold crossed corners and the settle testbench at fs_cold_lv, run again after the refresh gates got LVT nfets |
 | `doc/noise_breakdown.md` | The noise estimate by device group |
 | `doc/ota_schematic.png`, `doc/ota_layout.png` | The OTA schematic and its layout |

@@ -29,6 +29,16 @@ After the OTA was drawn, its CLS1 refresh routing changed, CR1 grew to three uni
 
 The transfer testbench and the other settle and startup pairs were not run again on the extracted OTA.
 
+## Rerun with LVT refresh gates
+
+A probe run of the fs_cold_lv start-up deck with the refresh plates saved (extracted OTA of 6b3e7a3, outside the sweep) showed that the plate r6a of CR6, charged to vctl2 (0.81 V) in phi2, ended each phase 60 mV short of it in the early cycles and 3.4 mV short at cycle 50. So CR6 gave the CMFB 2 level shift only about half of its refresh each cycle, and the earlier reading above (every plate within 2 mV) was wrong. At that corner vbn2 and vctl2 sit at 0.81 V, vctl1 at 0.76 V and vcmo at 0.85 V, where a standard gate of a 0.5/0.15 nfet and a 1 um pfet stalls. The gates that pass those levels now have LVT nfets of 1/0.15 (commit 516d5ad, Design failures, Amplifier; second attempt). The start-up testbench at the three cold crossed corners and the settle testbench at fs_cold_lv were run again on the extracted OTA of that commit (`python3 sweeps/crossed.py --pairs startup:fs_cold_lv,startup:sf_cold_lv,startup:ss_rclow_cold,settle:fs_cold_lv`, 8 runs, 2026-12-20); the table is in the crossed corners document with LVT refresh gates (`doc/crossed_corners_lvt.md`).
+
+- fs_cold_lv, startup: the level shifts settle in 20 cycles in imaging mode and 26 in monitor mode, the residue in 6; met. The pending row crossed_startup_fs_cold_lv is gone.
+- sf_cold_lv and ss_rclow_cold, startup: at most 26 and 15 cycles, met.
+- fs_cold_lv, settle: 22.5 ns and 66.0 ns, memory 0.018 and 0.028 mV. Sign-off listed the memory row as not measured, because a figure that far below its 1 mV limit looked to it like one printed in volts; the settle testbench now declares memory_mv as printed in millivolts in signoff/tenpull.toml. The figure itself is in millivolts (`tenpull/post.py`).
+
+The transfer and loop testbenches and the other crossed corners were not run again with the LVT gates.
+
 ## Corners
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
