@@ -34,35 +34,37 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 6b3e7a3 (2026-12-20), with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 6b72655 (2026-12-20), with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 26.6 ns | ss_cold | 19.7 ns (ss_cold) |
-| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 76.8 ns | ss_cold | 72.2 ns (ss_cold) |
-| memory (project row), same step after either sign | at most 1 mV | 0.50 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 26.1 ns | ss_cold | 19.7 ns (ss_cold) |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 77.0 ns | ss_cold | 72.2 ns (ss_cold) |
+| memory (project row), same step after either sign | at most 1 mV | 0.49 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
 | phase_margin | at least 55 deg | 65.0 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
-| cm_phase_margin | at least 55 deg | 75.2 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
-| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.210 | ss_cold, monitor | 0.207 (ff_cold, monitor) |
+| cm_phase_margin | at least 55 deg | 75.3 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
+| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.214 | ss_cold, imaging | 0.207 (ff_cold, monitor) |
 | dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 72.2 dB | ff_hot, imaging | 78.0 dB (ss_cold, monitor) |
-| startup_level_shift | at most 40 cycles | 26 cycles | ss_hot, imaging | 26 cycles (ss_hot, imaging, see note) |
-| startup_residue | at most 40 cycles | 11 cycles | ss_cold, imaging | 9 cycles (ss_cold and ss_hot, imaging, see note) |
-| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.11% | tt, imaging, sample 10 | 0.26% (tt, imaging, sample 9) |
+| startup_level_shift | at most 40 cycles | 25 cycles | ss_hot, imaging | 26 cycles (ss_hot, imaging, see note) |
+| startup_residue | at most 40 cycles | 10 cycles | ss_cold, imaging | 9 cycles (ss_cold and ss_hot, imaging, see note) |
+| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.10% | tt, imaging, sample 8 | 0.26% (tt, imaging, sample 9) |
 | power_img | at most 4 mW | 2.15 mW | tt, imaging | 2.18 mW |
 | power_mon | at most 1.2 mW | 0.547 mW | tt, monitor | 0.567 mW |
-| function_tt, residue error over all seven levels | at most 10 mV | 5.36 mV | tt, imaging | 2.07 mV (tt, imaging) |
-| function | at most 10 mV | 5.81 mV | ff_cold, imaging | 2.29 mV (ff_cold, imaging) |
-| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.36 mW | tt, sample 5 | 2.40 mW |
-| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.606 mW | tt, sample 5 | 0.634 mW |
+| function_tt, residue error over all seven levels | at most 10 mV | 5.34 mV | tt, imaging | 2.07 mV (tt, imaging) |
+| function | at most 10 mV | 5.95 mV | ff_cold, imaging | 2.29 mV (ff_cold, imaging) |
+| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.37 mW | tt, sample 5 | 2.40 mW |
+| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.609 mW | tt, sample 5 | 0.634 mW |
 | bias_startup (project row), bias generator alone | at most 1 us | 0.014 us | ss_cold, monitor, 200 ns ramp | the same (no OTA in it) |
 | noise (stretch), an estimate from .noise | at most 200 uV | 341 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
 | model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold, sfdr | | not built | | |
 
 In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
-signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors in both decks, an LVS match of 162 devices and 25 ports, 4,365 fF of extracted wiring capacitance, and ota_dc_gain of 75.0 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt (the faults check passed in 236 s). With the fault on the earlier bus order the transfer error at tt was 208 mV in imaging mode and 203 mV in monitor mode, in a run outside CI; on the present order only the faults check was run.
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors in both decks, an LVS match of 162 devices and 25 ports, 4,367 fF of extracted wiring capacitance, and ota_dc_gain of 75.1 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt (the faults check passed in 220 s). With the fault on the earlier bus order the transfer error at tt was 208 mV in imaging mode and 203 mV in monitor mode, in a run outside CI; on the present order only the faults check was run.
 
 Against the schematic, the extracted OTA lowers the worst DC gain of the stage from 78.0 to 72.2 dB and the worst phase margin from 73.1 to 65.0 deg. The loop testbench reads the feedback factor as 0.156 at tt in imaging mode against 0.113 on the schematic; it divides the return ratio by the OTA's own gain from its gates, and that change has not been traced. The couplings found and mended in the drawn core are described under Layout.
+
+Against the CI run of commit 6b3e7a3, before the refresh gates that pass vbn2, vctl1, vctl2 and vcmo got LVT nfets, the figures moved little: settle_img from 26.6 to 26.1 ns, start-up from 26 and 11 to 25 and 10 cycles, memory from 0.50 to 0.49 mV, and function from 5.81 to 5.95 mV at ff_cold (that rise was not traced). The change was made for the crossed corner fs_cold_lv, where the start-up had missed (crossed corners documents).
 
 ## Layout
 
@@ -107,7 +109,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-That `.ci/run` on a clean clone of commit 6b3e7a3 with an empty HOME took 5758 s of wall time on 8 cores, 4768 s of it in the stage's specification rows. For its first 65 minutes the machine also ran part of the crossed-corner sweep on five cores, and for its first 30 minutes a faults check of its own, so the figure is high. The extracted OTA adds about 4.4 pF of wiring capacitance on many small nets, and the start-up and settle testbenches run at reltol 1e-4 (a settle run took about 11.5 minutes at ff_cold outside CI, against about 7 minutes at the default tolerance). The 30 minute target for CI on 8 cores is missed.
+That `.ci/run` on a clean clone of commit 6b72655 with an empty HOME took 3922 s of wall time on 8 cores, 3252 s of it in the stage's specification rows. For its first 38 minutes the machine also ran eight crossed-corner runs on four cores and a settle run on two, so the figure is high; the run before it (commit 6b3e7a3), which shared the machine for longer, took 5758 s. The extracted OTA adds about 4.4 pF of wiring capacitance on many small nets, and the start-up and settle testbenches run at reltol 1e-4 (a settle run took about 11.5 minutes at ff_cold outside CI, against about 7 minutes at the default tolerance). The 30 minute target for CI on 8 cores is missed.
 
 ## Documents
 
