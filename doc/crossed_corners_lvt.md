@@ -5,6 +5,7 @@ The startup and settle testbenches are run at corners that the specification's r
 This run covers only the pairs `python3 sweeps/crossed.py --pairs startup:fs_cold_lv,startup:sf_cold_lv,startup:ss_rclow_cold,settle:fs_cold_lv`.
 
 Run of 2026-12-20 on commit 516d5ad with uncommitted changes. The uncommitted change was the failure note in doc/failures.md; the circuits, layout script and testbenches were those of 516d5ad.
+`sweeps/crossed.py` wrote this document; its title, the sentence on the uncommitted change and this sentence were added by hand afterwards. The memory row below is listed as not measured because sign-off took a figure so far below 1 mV for one printed in volts; it is printed in millivolts, and the settle testbench now declares it so in `signoff/tenpull.toml` (crossed corners document, Rerun with LVT refresh gates).
 Netlists as signoff reports them: Schematic of clkgen, bias, sampler, cdac.
 
 ## Corners
