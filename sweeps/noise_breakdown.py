@@ -114,7 +114,7 @@ def main(argv=None):
 
     voltage = raw.load(folder / "noise_dm_v.raw", loop.probes("dm"))
     current = raw.load(folder / "noise_dm_i.raw", loop.probes("dm"))
-    beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage)
+    beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage, current)
 
     mode = "imaging" if float(args.mode) else "monitor"
     lines = [

@@ -4,6 +4,13 @@ Each loop is opened at one break (two for the differential and common-mode
 loops of the amplifier), once with a series voltage and once with a shunt
 current, and the two return ratios are combined so that the loading of the
 break cancels.
+
+The drawn amplifier couples its outputs back onto its own input gates by a
+fraction of a femtofarad, on the gate side of the break, so that path is never
+opened. Times the low-frequency gain it is a local loop comparable with the
+summing-node capacitance, and the return ratio at the break then differs from
+gain times feedback factor. The feedback factor is separated from that path by
+its dependence on the gain, and the DC gain is read from the gates directly.
 """
 
 import os
@@ -15,7 +22,19 @@ import numpy as np
 from tenpull import frozen, measure, post, raw, schedule
 
 OP_LIMIT = 1e-3
-CF_OVER_CS = 0.25
+
+# unit capacitors on each summing node in the hold phase
+CF_UNITS = 2
+CS_UNITS = 8
+CDAC_UNITS = 6
+BETA_LIMIT = CF_UNITS / (CF_UNITS + CS_UNITS + CDAC_UNITS)
+
+# the fit of the feedback factor spans 1.5 decades from the lowest point, where
+# every capacitor of the network is far below its switch's corner frequency
+FIT_SPAN = 10**1.5
+FIT_POINTS = 4
+FIT_TOLERANCE = 2e-3
+FIT_CONDITION = 20
 
 
 def combine(values, loop, current=False):
@@ -44,15 +63,72 @@ def return_ratio(loop, voltage_run, current_run):
     return measure.loop_gain_middlebrook(tv, ti)
 
 
-def feedback_factor(ratio, voltage_run):
-    """Differential feedback factor at the lowest frequency, gate loading included.
+def differential_parts(run, p, n):
+    return run[p] - run[n], (run[p] + run[n]) / 2
 
-    It is the return ratio over the amplifier's own gain from its input gates
-    to its outputs, which the voltage-injection run gives directly.
+
+def differential_gain(dm_run, cm_run):
+    """Gain from the differential gate voltage to the differential output, with no common mode at the gates.
+
+    Both voltage-injection runs leave some common mode at the gates, so the two
+    are solved together at each frequency for the differential part alone.
     """
-    gate = voltage_run["v(gate_p)"] - voltage_run["v(gate_n)"]
-    output = voltage_run["v(voutp)"] - voltage_run["v(voutn)"]
-    return float(np.abs(ratio[0]) / np.abs(output[0] / gate[0]))
+    gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
+    gate_dm, gate_cm = differential_parts(dm_run, *gates)
+    other_dm, other_cm = differential_parts(cm_run, *gates)
+    output_dm = differential_parts(dm_run, "v(voutp)", "v(voutn)")[0]
+    other_output = differential_parts(cm_run, "v(voutp)", "v(voutn)")[0]
+    determinant = gate_dm * other_cm - other_dm * gate_cm
+    scale = np.abs(gate_dm * other_cm) + np.abs(other_dm * gate_cm)
+    if np.any(np.abs(determinant) <= 1e-9 * scale) or not np.all(np.isfinite(determinant)):
+        raise ValueError("the dm and cm runs do not give two independent gate states")
+    return (output_dm * other_cm - other_output * gate_cm) / determinant
+
+
+def feedback_factor(ratio, voltage_run, current_run):
+    """Differential feedback factor of the network around the amplifier, gate loading included.
+
+    A coupling y from the outputs onto the gates inside the amplifier lies on
+    the gate side of the break. With F the admittance of CF and Y the whole
+    summing node, the return ratio T and the gain A from the gates to the
+    outputs then obey 1/T = (Y/F)/A + y/F, and the feedback factor is
+    (F + y)/Y. A is the gain of the current-injection run, where the summing
+    node follows the gates as in the closed loop, and a term in the
+    difference from the voltage-injection gain undoes the part of CF's load
+    on the outputs that the break moves. Over a band where the network is
+    capacitive every coefficient is constant, so a fit gives both.
+    """
+    freq = voltage_run["frequency"]
+    gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
+    senses = [f"v({b.sense})" for b in frozen.DIFFERENTIAL]
+    outputs = differential_parts(voltage_run, "v(voutp)", "v(voutn)")[0]
+    gain_v = outputs / differential_parts(voltage_run, *gates)[0]
+    sense_v = differential_parts(voltage_run, *senses)[0] / outputs
+    gain_i = differential_parts(current_run, "v(voutp)", "v(voutn)")[0] / differential_parts(current_run, *gates)[0]
+
+    band = freq <= freq[0] * FIT_SPAN
+    if band.sum() < FIT_POINTS:
+        raise ValueError(f"only {band.sum()} points lie within the fit band, at least {FIT_POINTS} are needed")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        target = 1 / np.asarray(ratio)[band] + (1 / gain_v[band] - 1 / gain_i[band]) / sense_v[band]
+        design = np.column_stack([1 / gain_i[band], np.ones(band.sum())])
+    if not (np.all(np.isfinite(design)) and np.all(np.isfinite(target))):
+        raise ValueError("the return ratio, a gain or the sense ratio is zero or not finite in the fit band")
+
+    # a gain that barely changes over the band cannot tell the two terms apart
+    columns = design / np.linalg.norm(design, axis=0)
+    condition = np.linalg.cond(columns)
+    if condition > FIT_CONDITION:
+        raise ValueError(f"the gain changes too little over the fit band to separate the coupling (condition {condition:.3g})")
+    (slope, coupling), *_ = np.linalg.lstsq(design, target, rcond=None)
+    misfit = float(np.max(np.abs(design @ (slope, coupling) - target) / np.abs(target)))
+    if misfit > FIT_TOLERANCE:
+        raise ValueError(f"the return ratio departs by {misfit:.3g} from a capacitive network with a fixed coupling")
+
+    beta = float(np.abs((1 + coupling) / slope))
+    if not 0 < beta <= BETA_LIMIT:
+        raise ValueError(f"feedback factor {beta:.4g} lies outside (0, {BETA_LIMIT:.4g}], the bound of CF over the summing node")
+    return beta
 
 
 def probes(loop):
@@ -87,9 +163,9 @@ def figures(folder, mode):
                 runs[loop, kind] = raw.load(folder / f"loop_{loop}_{kind}{index}.raw", probes(loop))
         freq = runs["dm", "v"]["frequency"]
         main = return_ratio("dm", runs["dm", "v"], runs["dm", "i"])
-        betas[label] = feedback_factor(main, runs["dm", "v"])
+        betas[label] = feedback_factor(main, runs["dm", "v"], runs["dm", "i"])
         margins[label] = measure.phase_margin(freq, main)[1]
-        gains[label] = measure.dc_gain_db(freq, main, betas[label])
+        gains[label] = measure.gain_db(freq, differential_gain(runs["dm", "v"], runs["cm", "v"]))
         common = return_ratio("cm", runs["cm", "v"], runs["cm", "i"])
         # a positive common-mode loop has a negative return ratio
         cm_gains[label] = -measure.low_frequency_gain(freq, common)
@@ -101,7 +177,7 @@ def figures(folder, mode):
     label, op_error = measure.worst(op_errors)
     if op_error > OP_LIMIT:
         raise ValueError(f"operating point at {label} is {op_error * 1e3:.2f} mV from the transient")
-    for name, values in (("pm", margins), ("gain", gains), ("cm pm", cm_margins), ("cf cm gain", cm_gains)):
+    for name, values in (("pm", margins), ("gain", gains), ("beta", betas), ("cm pm", cm_margins), ("cf cm gain", cm_gains)):
         print("* " + name + ": " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
     return {
         "pm_deg": measure.worst(margins, larger_is_worse=False)[1],

@@ -201,15 +201,13 @@ def phase_margin(freq, T, open_loop_unstable=False):
     return float(crossover), float(180 + phase_at)
 
 
-def dc_gain_db(freq, T, beta):
-    """Open-loop gain in dB from the lowest-frequency return ratio over the feedback factor."""
+def gain_db(freq, gain):
+    """Magnitude in dB of a gain at the lowest frequency."""
     freq = _axis("frequency axis", freq)
-    T = _trace("T", T, freq.size, complex)
-    if not 0 < beta <= 1:
-        raise ValueError(f"feedback factor must lie in (0, 1], got {beta!r}")
-    if T[0] == 0:
-        raise ValueError("T is zero at the lowest frequency")
-    return float(20 * np.log10(abs(T[0]) / beta))
+    gain = _trace("gain", gain, freq.size, complex)
+    if gain[0] == 0:
+        raise ValueError("gain is zero at the lowest frequency")
+    return float(20 * np.log10(abs(gain[0])))
 
 
 def low_frequency_gain(freq, T):

@@ -23,7 +23,7 @@ def figures(folder):
     track = raw.load(folder / "noise_track.raw", ["frequency", "onoise_spectrum"])
     voltage = raw.load(folder / "noise_dm_v.raw", loop.probes("dm"))
     current = raw.load(folder / "noise_dm_i.raw", loop.probes("dm"))
-    beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage)
+    beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage, current)
     if not 0 < beta < 1:
         raise ValueError(f"feedback factor {beta:.4g} is out of range")
     hold_rms = measure.noise_rms(hold["frequency"], np.abs(hold["onoise_spectrum"])) / GAIN

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,12 +9,13 @@ import pytest
 from tenpull import loop, measure, raw
 
 CASES = Path(__file__).parent / "cases"
+PROBES = ["frequency", "v(gate_p)", "v(sumn)", "i(vbreak_p)", "v(gate_n)", "v(sump)", "i(vbreak_n)", "v(voutp)", "v(voutn)"]
 
 
 def expected(freq):
     s = 2j * np.pi * freq
     feedback = 1 / (s * 0.25e-12) + 1 / (s * 2.3e-12)
-    output = 1 / (1 / 100e3 + s * 0.2e-12 + 1 / feedback)
+    output = 1 / (1 / 10e6 + s * 0.2e-12 + 1 / feedback)
     return 1e-3 * output * 0.25 / 2.55
 
 
@@ -47,7 +49,7 @@ def test_voltage_injection_alone_is_off_by_the_loading(runs):
 def test_feedback_factor_of_the_known_network(runs):
     voltage, current = runs
     ratio = loop.return_ratio("dm", voltage, current)
-    assert loop.feedback_factor(ratio, voltage) == pytest.approx(0.25 / 2.55, rel=2e-3)
+    assert loop.feedback_factor(ratio, voltage, current) == pytest.approx(0.25 / 2.55, rel=2e-3)
 
 
 def test_margin_of_the_known_loop(runs):
@@ -77,3 +79,100 @@ def test_common_mode_of_equal_halves_is_each_half(runs):
         common_current[probe_n] = current[probe_p]
     ratio = loop.return_ratio("cm", common_voltage, common_current)
     assert np.allclose(ratio, expected(voltage["frequency"]), rtol=1e-3)
+
+
+def simulate(folder, **values):
+    deck = (CASES / "loop_coupled.cir").read_text()
+    for name, value in values.items():
+        deck, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", deck)
+        assert count == 1, name
+    (folder / "coupled.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "coupled.cir"], cwd=folder, check=True, capture_output=True)
+    return {name: raw.load(folder / f"{name}.raw", PROBES) for name in ("dm_v", "dm_i", "cm_v")}
+
+
+def coupled_beta(cs=2.0, cx=0.05e-3):
+    gate = 0.1 + 0.4 * 0.15 / (0.4 + 0.15)
+    return (0.25 - cx) / (0.25 + cs + gate + cx)
+
+
+@pytest.fixture(scope="module")
+def coupled(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return simulate(tmp_path_factory.mktemp("coupled"))
+
+
+def test_feedback_factor_with_a_coupled_second_gate(coupled):
+    ratio = loop.return_ratio("dm", coupled["dm_v"], coupled["dm_i"])
+    assert loop.feedback_factor(ratio, coupled["dm_v"], coupled["dm_i"]) == pytest.approx(coupled_beta(), rel=1e-3)
+
+
+def test_return_ratio_over_gain_is_off_by_the_coupling(coupled):
+    voltage = coupled["dm_v"]
+    ratio = loop.return_ratio("dm", voltage, coupled["dm_i"])
+    gain = (voltage["v(voutp)"] - voltage["v(voutn)"]) / (voltage["v(gate_p)"] - voltage["v(gate_n)"])
+    assert abs(ratio[0] / gain[0]) > 1.3 * coupled_beta()
+
+
+def test_feedback_factor_above_the_bound_fails(tmp_path):
+    assert coupled_beta(cs=1.0) > loop.BETA_LIMIT
+    runs = simulate(tmp_path, cs="1p")
+    ratio = loop.return_ratio("dm", runs["dm_v"], runs["dm_i"])
+    with pytest.raises(ValueError, match="outside"):
+        loop.feedback_factor(ratio, runs["dm_v"], runs["dm_i"])
+
+
+def test_feedback_factor_needs_a_falling_gain(tmp_path):
+    runs = simulate(tmp_path, rout="10k", gm1="1", gm2="1")
+    ratio = loop.return_ratio("dm", runs["dm_v"], runs["dm_i"])
+    with pytest.raises(ValueError, match="changes too little"):
+        loop.feedback_factor(ratio, runs["dm_v"], runs["dm_i"])
+
+
+def test_garbled_return_ratio_fails(coupled):
+    ratio = loop.return_ratio("dm", coupled["dm_v"], coupled["dm_i"])
+    ratio[3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        loop.feedback_factor(ratio, coupled["dm_v"], coupled["dm_i"])
+
+
+def test_gain_of_the_coupled_gates(coupled):
+    freq = coupled["dm_v"]["frequency"]
+    gain = loop.differential_gain(coupled["dm_v"], coupled["cm_v"])
+    # both gates at 10 kHz into 10 Mohm and 0.2 pF, with cf and cs in series
+    s = 2j * np.pi * freq[0]
+    load = 1 / 10e6 + s * (0.2e-12 + 0.25e-12 * 2e-12 / 2.25e-12)
+    ideal = (1e-3 + 1e-3 * 0.4 / 0.55) / abs(load)
+    assert measure.gain_db(freq, gain) == pytest.approx(20 * np.log10(ideal), abs=0.05)
+
+
+def common_mode_runs(differential, common, mix):
+    """Voltage runs of an amplifier with gains [[dd, dc], [cd, cc]], gate states given as (dm, cm) parts."""
+    runs = []
+    for gate_dm, gate_cm in ((1e-3, mix * 1e-3), (0.2 * mix * 1e-3, 0.5)):
+        output_dm = differential * gate_dm + common * gate_cm
+        output_cm = 0.01 * gate_dm + 0.9 * gate_cm
+        runs.append({
+            "frequency": np.array([1e4, 1e5]),
+            "v(gate_p)": np.full(2, gate_cm + gate_dm / 2, complex),
+            "v(gate_n)": np.full(2, gate_cm - gate_dm / 2, complex),
+            "v(voutp)": np.full(2, output_cm + output_dm / 2, complex),
+            "v(voutn)": np.full(2, output_cm - output_dm / 2, complex),
+        })
+    return runs
+
+
+@pytest.mark.parametrize("mix", [5.0, -5.0])
+def test_common_mode_at_the_gates_leaves_the_gain(mix):
+    dm_run, cm_run = common_mode_runs(4000.0, 40.0, mix)
+    gain = loop.differential_gain(dm_run, cm_run)
+    assert np.allclose(gain, 4000.0, rtol=1e-9)
+    naive = (dm_run["v(voutp)"] - dm_run["v(voutn)"]) / (dm_run["v(gate_p)"] - dm_run["v(gate_n)"])
+    assert abs(naive[0] / 4000.0 - 1) > 0.04
+
+
+def test_gain_needs_two_gate_states():
+    dm_run, _ = common_mode_runs(4000.0, 40.0, 5.0)
+    with pytest.raises(ValueError, match="independent"):
+        loop.differential_gain(dm_run, dict(dm_run))

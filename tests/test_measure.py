@@ -183,13 +183,15 @@ def test_middlebrook_recovers_return_ratio(ratio):
     np.testing.assert_allclose(measure.loop_gain_middlebrook(tv, ti), T, rtol=1e-9)
 
 
-def test_dc_gain_db():
+def test_gain_db():
     freq = np.logspace(0, 6, 61)
-    T = two_pole(freq, 1000.0, 1e3, 1e6)
-    assert measure.dc_gain_db(freq, T, 0.25) == pytest.approx(20 * math.log10(4000), abs=0.01)
-    for beta in (0.0, 1.5):
-        with pytest.raises(ValueError, match="feedback factor"):
-            measure.dc_gain_db(freq, T, beta)
+    gain = two_pole(freq, 4000.0, 1e3, 1e6)
+    assert measure.gain_db(freq, gain) == pytest.approx(20 * math.log10(4000), abs=0.01)
+    assert measure.gain_db(freq, -gain) == pytest.approx(20 * math.log10(4000), abs=0.01)
+    with pytest.raises(ValueError, match="zero"):
+        measure.gain_db(freq, 0 * gain)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.gain_db(freq, np.full(freq.size, np.nan))
 
 
 @pytest.mark.parametrize("gain", [0.4, -0.4])

@@ -1,13 +1,13 @@
 loop break of a known one-pole loop, per side
-* gm 1 mS into 100 kohm and 0.2 pF, cf 0.25 pF to the sense node with 2 pF, gate load 0.3 pF
+* gm 1 mS into 10 Mohm and 0.2 pF, cf 0.25 pF to the sense node with 2 pF, gate load 0.3 pF
 gp out_a 0 gate_p 0 1m
-ra out_a 0 100k
+ra out_a 0 10meg
 ca out_a 0 0.2p
 cfa out_a sumn 0.25p
 csa sumn 0 2p
 cga gate_p 0 0.3p
 gn out_b 0 gate_n 0 1m
-rb out_b 0 100k
+rb out_b 0 10meg
 cb out_b 0 0.2p
 cfb out_b sump 0.25p
 csb sump 0 2p
@@ -17,7 +17,7 @@ iinject_p 0 gate_p dc 0 ac 0
 vbreak_n gate_n sump dc 0 ac 0
 iinject_n 0 gate_n dc 0 ac 0
 g1 out_c 0 cm1g 0 1m
-rc out_c 0 100k
+rc out_c 0 10meg
 cc out_c 0 0.2p
 cfc out_c cm1s 0.25p
 csc cm1s 0 2p
