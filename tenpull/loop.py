@@ -63,7 +63,7 @@ def return_ratio(loop, voltage_run, current_run):
     return measure.loop_gain_middlebrook(tv, ti)
 
 
-def differential_parts(run, p, n):
+def mode_parts(run, p, n):
     return run[p] - run[n], (run[p] + run[n]) / 2
 
 
@@ -74,10 +74,10 @@ def differential_gain(dm_run, cm_run):
     are solved together at each frequency for the differential part alone.
     """
     gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
-    gate_dm, gate_cm = differential_parts(dm_run, *gates)
-    other_dm, other_cm = differential_parts(cm_run, *gates)
-    output_dm = differential_parts(dm_run, "v(voutp)", "v(voutn)")[0]
-    other_output = differential_parts(cm_run, "v(voutp)", "v(voutn)")[0]
+    gate_dm, gate_cm = mode_parts(dm_run, *gates)
+    other_dm, other_cm = mode_parts(cm_run, *gates)
+    output_dm = mode_parts(dm_run, "v(voutp)", "v(voutn)")[0]
+    other_output = mode_parts(cm_run, "v(voutp)", "v(voutn)")[0]
     determinant = gate_dm * other_cm - other_dm * gate_cm
     scale = np.abs(gate_dm * other_cm) + np.abs(other_dm * gate_cm)
     if np.any(np.abs(determinant) <= 1e-9 * scale) or not np.all(np.isfinite(determinant)):
@@ -93,18 +93,18 @@ def feedback_factor(ratio, voltage_run, current_run):
     summing node, the return ratio T and the gain A from the gates to the
     outputs then obey 1/T = (Y/F)/A + y/F, and the feedback factor is
     (F + y)/Y. A is the gain of the current-injection run, where the summing
-    node follows the gates as in the closed loop, and a term in the
-    difference from the voltage-injection gain undoes the part of CF's load
-    on the outputs that the break moves. Over a band where the network is
-    capacitive every coefficient is constant, so a fit gives both.
+    node follows the gates as in the closed loop. The voltage-injection gain
+    differs from it by the load that CF puts on the outputs, which the break
+    moves, and a term in that difference takes it out. Over a band where the
+    network is capacitive every coefficient is constant, so a fit gives both.
     """
     freq = voltage_run["frequency"]
     gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
     senses = [f"v({b.sense})" for b in frozen.DIFFERENTIAL]
-    outputs = differential_parts(voltage_run, "v(voutp)", "v(voutn)")[0]
-    gain_v = outputs / differential_parts(voltage_run, *gates)[0]
-    sense_v = differential_parts(voltage_run, *senses)[0] / outputs
-    gain_i = differential_parts(current_run, "v(voutp)", "v(voutn)")[0] / differential_parts(current_run, *gates)[0]
+    outputs = mode_parts(voltage_run, "v(voutp)", "v(voutn)")[0]
+    gain_v = outputs / mode_parts(voltage_run, *gates)[0]
+    sense_v = mode_parts(voltage_run, *senses)[0] / outputs
+    gain_i = mode_parts(current_run, "v(voutp)", "v(voutn)")[0] / mode_parts(current_run, *gates)[0]
 
     band = freq <= freq[0] * FIT_SPAN
     if band.sum() < FIT_POINTS:
