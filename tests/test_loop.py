@@ -148,7 +148,7 @@ def test_gain_of_the_coupled_gates(coupled):
 
 
 def common_mode_runs(differential, common, mix):
-    """Voltage runs of an amplifier with gains [[dd, dc], [cd, cc]], gate states given as (dm, cm) parts."""
+    """Two voltage runs of an amplifier whose gate common mode adds common times itself to the differential output."""
     runs = []
     for gate_dm, gate_cm in ((1e-3, mix * 1e-3), (0.2 * mix * 1e-3, 0.5)):
         output_dm = differential * gate_dm + common * gate_cm
