@@ -66,4 +66,4 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **The settle testbench read the simulator's tolerance as memory.** After the refresh-plate fix, the extracted stage at ff_cold still gave memory 1.15 mV in imaging mode and an unsettled falling step in monitor mode. The same deck run again gave the same figures to the last digit, and at reltol 1e-4 it gave 0.06 and 0.08 mV between the two predecessors (0.05 mV between each step and its repeat). The settling band and memory_mv are 0.1% of the step, the size of ngspice's default relative tolerance. The settle testbench now runs at reltol 1e-4, at about 1.7 times the CPU time (415 s against 695 s for that run).
 
-**The feedback factor read above its bound.** The loop testbench took the feedback factor as the return ratio at 10 kHz over the gain from the gates to the outputs, and read 0.157 at tt in imaging mode against the 0.125 that CF over the summing node allows. The extracted OTA couples each output onto both input gates (for example 1.29 fF from outp and 1.13 fF from outn onto inp), and its stage 1 outputs and cascode nodes onto the gates and the PMOS input gates. These paths lie on the gate side of the break, so no break opens them. Their net is a fixed coupling of -0.02 to -0.09 fF a side, and times a gain of 6,000 to 12,000 at 10 kHz it is 0.1 to 0.7 pF, against about 2.3 pF on the summing node. With the direct output couplings removed from a copy of the extraction the same reading fell to 0.073, and with every coupling onto the gates removed it came within 6% of the feedback factor. The feedback factor is now fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, and reads 0.109 to 0.111. The DC gain is the differential gain from the gates at 10 kHz, with the common mode at the gates solved out by the common-mode run. The noise estimate refers the track-phase noise through the same feedback factor, so it rose with the fix, from 283 to 315 uV at tt in imaging mode and from 341 to 345 uV at ff_hot.
+**The feedback factor read above its bound.** The loop testbench took the feedback factor as the return ratio at 10 kHz over the gain from the gates to the outputs, and read 0.157 at tt in imaging mode against the 0.125 that CF over the summing node allows. The extracted OTA couples each output onto both input gates (for example 1.29 fF from outp and 1.13 fF from outn onto inp), and its stage 1 outputs and cascode nodes onto the gates and the PMOS input gates. These paths lie on the gate side of the break, so no break opens them. Their net is a fixed coupling of -0.09 to +0.06 fF a side at tt, ss_cold and ff_hot, and times a gain of 4,000 to 12,000 at 10 kHz it reaches 1 pF, against about 2.3 pF on the summing node. With the direct output couplings removed from a copy of the extraction the same reading fell to 0.073, and with every coupling onto the gates removed it came within 6% of the feedback factor. The feedback factor is now fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, and reads 0.108 to 0.111 at those corners. The DC gain is the differential gain from the gates at 10 kHz, with the common mode at the gates solved out by the common-mode run. The noise estimate refers the track-phase noise through the same feedback factor, so it rose with the fix, from 283 to 315 uV at tt in imaging mode and from 341 to 345 uV at ff_hot.
