@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlist stimulus layout stage test sim signoff crossed noise-breakdown clean
+.PHONY: all setup netlist stimulus layout stage test sim signoff crossed noise-breakdown cost clean
 
 all: netlist stimulus layout
 
@@ -77,6 +77,12 @@ crossed: setup all
 # noise estimate by device group, recorded in doc/noise_breakdown.md
 noise-breakdown: setup all
 	PYTHONPATH=. $(PYTHON) sweeps/noise_breakdown.py
+
+# cpu time and time points of every run of the last sign-off, from the rusage lines in its logs
+RUNS ?= build/signoff/$(basename $(notdir $(CONFIG)))
+
+cost:
+	$(PYTHON) tools/cost.py $(RUNS)
 
 clean:
 	rm -rf build

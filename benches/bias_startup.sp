@@ -38,5 +38,6 @@ xgcp vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=60 nf=12 ad='int((nf+1)/2) 
 set num_threads=1
 run
 write bias_startup.raw
+rusage time totalcputime totiter traniter accept rejected
 .endc
 .end

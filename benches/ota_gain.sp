@@ -127,5 +127,6 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=4 m=4
 set num_threads=1
 run
 write ota_gain.raw
+rusage time totalcputime totiter traniter accept rejected
 .endc
 .end

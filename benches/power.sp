@@ -14,5 +14,6 @@ xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn te
 set num_threads=1
 run
 write power.raw
+rusage time totalcputime totiter traniter accept rejected
 .endc
 .end

@@ -229,6 +229,7 @@ def control(bench):
         lines.append(f"* {label}")
         lines += freeze(bench, index, time)
         lines += loop_runs(index) if bench == "loop" else noise_runs(index, label)
+    lines.append("rusage time totalcputime totiter traniter accept rejected")
     lines.append(".endc")
     return lines
 
