@@ -1,6 +1,7 @@
 tenpull loop-gain testbench
 * hold-phase operating points at -1 V, 0 and +1 V of residue, frozen from one transient,
-* then each loop opened for ac at its break, without klu, which is slow here with the ties
+* then each loop opened for ac at its break, without klu, on which the transient with the
+* ties stops at 3.1 us for a time step too small (tt, imaging mode)
 .include spice/tenpull.sp
 .include benches/nextstage.sp
 .include benches/frame.sp

@@ -8,6 +8,9 @@ by the next-stage sampler during the sample phase of the following cycle.
 from dataclasses import dataclass
 
 WARMUP_CYCLES = 30
+# the default tolerance leaves about 0.2 mV of error in the held residue, which
+# takes about four cycles at 1e-4 to decay
+TIGHT_LEAD_CYCLES = 6
 RESET_CYCLES = 4
 EDGE = 200e-12
 CODE_SETTLE = 0.5e-9
@@ -185,6 +188,14 @@ def cycles(conversions):
         timeline.append(Cycle(index, conversion, start, fall, end))
         start = end
     return timeline
+
+
+def tight_from(timeline):
+    """Start of the cycle from which a testbench runs at the tolerance of its measurements."""
+    warm = [cycle for cycle in timeline if cycle.conversion is not None and cycle.conversion.label == "warmup"]
+    if [cycle.index for cycle in warm] != list(range(len(warm))):
+        raise ValueError("the warm-up conversions do not lead the schedule")
+    return timeline[max(0, len(warm) - TIGHT_LEAD_CYCLES)].rise
 
 
 def held_time(timeline, index):

@@ -124,3 +124,21 @@ def test_deck_times_increase():
                 cycles, seconds = re.fullmatch(r"\{(\S+)\*per\+(\S+)\}", time).groups()
                 times.append(float(cycles) * 100e-9 + float(seconds))
             assert all(b > a for a, b in zip(times, times[1:])), bench
+
+
+def test_tight_tolerance_starts_six_cycles_before_the_warmup_ends():
+    timeline = schedule.cycles(schedule.settle())
+    start = schedule.tight_from(timeline)
+    assert start.value(100e-9) == pytest.approx(24 * 100e-9)
+    assert start.value(400e-9) == pytest.approx(24 * 400e-9)
+    assert "\n.param ttight = {24*per+0}\n" in stimulus.deck_text("settle")
+
+
+def test_tight_tolerance_covers_a_schedule_without_warmup():
+    assert schedule.tight_from(schedule.cycles(schedule.startup())).value(100e-9) == 0
+
+
+def test_tight_tolerance_refuses_a_warmup_after_the_first_conversion():
+    conversions = [schedule.Conversion(0.0, 3, label="first")] + schedule.warmup()
+    with pytest.raises(ValueError, match="do not lead"):
+        schedule.tight_from(schedule.cycles(conversions))
