@@ -7,8 +7,12 @@ tenpull settling testbench
 .include build/stim/settle.sp
 xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
 
+* the settling instant is read between time points, so the vfine corners of the stimulus
+* put one every per/100 through each timed hold, and ngspice adds three more between them
+* after each corner. a maximum step of per/100 throughout read settle_ns 0.2 ns (imaging)
+* and 1.9 ns (monitor) above a run at per/400 (tt), while these windows come within 0.12 ns
 .options klu
-.tran 0.05n {tstop} 0 {per/100} uic
+.tran 0.05n {tstop} 0 {per/25} uic
 .save v(voutp) v(voutn) v(xdut.xcore.phi2)
 
 * start of the measurement tolerance

@@ -198,6 +198,16 @@ def tight_from(timeline):
     return timeline[max(0, len(warm) - TIGHT_LEAD_CYCLES)].rise
 
 
+def timed_holds(timeline):
+    """Hold phases whose settling is timed against a stretched repeat, as (start, end) pairs."""
+    labels = {cycle.conversion.label for cycle in timeline if cycle.conversion is not None}
+    return [
+        (cycle.fall, cycle.end)
+        for cycle in timeline
+        if cycle.conversion is not None and f"{cycle.conversion.label}_final" in labels
+    ]
+
+
 def held_time(timeline, index):
     """Mid-point of the next stage's hold for the residue of cycle index."""
     following = timeline[index + 1]

@@ -10,6 +10,7 @@ CLOCK_OHMS = 50
 INPUT_OHMS = 200
 CODE_OHMS = 50
 NEXT_EARLY = 0.3e-9
+FINE_STEP = 0.01
 LINES = ("t1", "t2", "t3", "t4", "t5", "t6")
 
 
@@ -64,6 +65,18 @@ def input_waves(timeline):
     return plus, minus
 
 
+def fine_points(holds):
+    """Corners every FINE_STEP cycles through each hold, so ngspice puts a time point on each."""
+    points = [(schedule.Time(0.0), "0")]
+    for start, end in holds:
+        count = round((end.cycles - start.cycles) / FINE_STEP)
+        if start.seconds != end.seconds or abs(count * FINE_STEP - (end.cycles - start.cycles)) > 1e-9:
+            raise ValueError("a timed hold must be a whole number of fine steps")
+        for step in range(count + 1):
+            points.append((schedule.Time(start.cycles + step * FINE_STEP, start.seconds), str(step % 2)))
+    return points
+
+
 def level(bit):
     return "{vdd}" if bit else "0"
 
@@ -101,6 +114,10 @@ def deck_text(bench):
     for name, wave in zip(LINES, codes):
         lines.append(pwl(f"v{name}", f"{name}_drive", wave.points))
         lines.append(f"r{name} {name}_drive {name} {CODE_OHMS}")
+    holds = schedule.timed_holds(timeline)
+    if holds:
+        lines.append(pwl("vfine", "fine_node", fine_points(holds)))
+        lines.append("rfine fine_node 0 1meg")
     return "\n".join(lines) + "\n"
 
 

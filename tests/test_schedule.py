@@ -142,3 +142,39 @@ def test_tight_tolerance_refuses_a_warmup_after_the_first_conversion():
     conversions = [schedule.Conversion(0.0, 3, label="first")] + schedule.warmup()
     with pytest.raises(ValueError, match="do not lead"):
         schedule.tight_from(schedule.cycles(conversions))
+
+
+def test_timed_holds_are_those_of_the_steps_with_a_stretched_repeat():
+    timeline = schedule.cycles(schedule.settle())
+    holds = schedule.timed_holds(timeline)
+    falls = {cycle.fall: cycle.conversion.label for cycle in timeline if cycle.conversion is not None}
+    assert [falls[start] for start, _ in holds] == ["rise", "rise_same", "fall", "fall_same"]
+    assert [(end.cycles - start.cycles, end.seconds - start.seconds) for start, end in holds] == [(0.5, 0.0)] * 4
+    assert holds[0][0] == schedule.Time(31.5)
+
+
+def test_fine_points_lie_a_hundredth_of_a_period_apart_through_each_hold():
+    holds = [(schedule.Time(31.5), schedule.Time(32.0)), (schedule.Time(39.5, 6e-6), schedule.Time(40.0, 6e-6))]
+    points = stimulus.fine_points(holds)
+    times = np.array([time.value(400e-9) for time, _ in points])
+    assert times[0] == 0
+    first = times[1:52]
+    assert np.diff(first) == pytest.approx(np.full(50, 4e-9))
+    assert first[0] == pytest.approx(31.5 * 400e-9) and first[-1] == pytest.approx(32 * 400e-9)
+    assert times[52] == pytest.approx(39.5 * 400e-9 + 6e-6)
+    assert len(points) == 1 + 2 * 51
+    assert [value for _, value in points[1:5]] == ["0", "1", "0", "1"]
+
+
+def test_fine_points_refuse_a_hold_stretched_by_seconds():
+    with pytest.raises(ValueError, match="whole number of fine steps"):
+        stimulus.fine_points([(schedule.Time(31.5), schedule.Time(31.5, 2e-6))])
+
+
+def test_only_the_settle_deck_has_fine_points():
+    assert [bench for bench in schedule.SCHEDULES if "vfine" in stimulus.deck_text(bench)] == ["settle"]
+
+
+def test_fine_points_refuse_a_hold_of_a_fraction_of_a_step():
+    with pytest.raises(ValueError, match="whole number of fine steps"):
+        stimulus.fine_points([(schedule.Time(31.5), schedule.Time(31.5055))])
