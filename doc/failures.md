@@ -66,4 +66,4 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **The settle testbench read the simulator's tolerance as memory.** After the refresh-plate fix, the extracted stage at ff_cold still gave memory 1.15 mV in imaging mode and an unsettled falling step in monitor mode. The same deck run again gave the same figures to the last digit, and at reltol 1e-4 it gave 0.06 and 0.08 mV between the two predecessors (0.05 mV between each step and its repeat). The settling band and memory_mv are 0.1% of the step, the size of ngspice's default relative tolerance. The settle testbench now runs at reltol 1e-4, at about 1.7 times the CPU time (415 s against 695 s for that run).
 
-**The settle testbench read the settling tail between coarse time points.** With a maximum step of per/100 through the whole run (1 ns in imaging mode, 4 ns in monitor mode), the ringing after a full-scale step was integrated and read on points that far apart. At tt the monitor-mode falling step overshot its final value by 1.44 mV where a run at per/400 gave 1.12 mV, and settle_ns read 22.51 and 66.15 ns (imaging, monitor) against 22.30 and 64.23 ns at per/400. The stimulus of the settle testbench now sets a breakpoint every per/100 through each timed hold, and ngspice takes about three shorter steps after each, while the rest of the run has a maximum step of per/25. This gives 22.29 and 64.35 ns at tt and 25.87 and 74.57 ns at ss_cold (per/400: 25.88 and 74.43 ns) with 14 to 25% fewer iterations than per/100 throughout (`signoff sim signoff/tenpull.toml settle`, extracted OTA, outside CI).
+**The settle testbench read the settling tail between coarse time points.** With a maximum step of per/100 through the whole run (1 ns in imaging mode, 4 ns in monitor mode), the ringing after a full-scale step was integrated and read on points that far apart. At tt the monitor-mode falling step overshot its final value by 1.44 mV where a run at per/400 gave 1.12 mV, and settle_ns read 22.51 and 66.15 ns (imaging, monitor) against 22.30 and 64.23 ns at per/400. The stimulus of the settle testbench now sets a breakpoint every per/100 through each timed hold, and ngspice takes about three shorter steps after each, while the rest of the run has a maximum step of per/25. This gives 22.29 and 64.35 ns at tt and 25.87 and 74.57 ns at ss_cold (per/400: 25.88 and 74.43 ns), and 66.18 ns at ss_hot in monitor mode, where per/100 throughout had read 71.51 ns and per/400 reads 66.16 ns, with 14 to 25% fewer iterations than per/100 throughout (`signoff sim signoff/tenpull.toml settle`, extracted OTA, outside CI).
