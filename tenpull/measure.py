@@ -142,6 +142,33 @@ def max_error(measured, ideal):
     return label, errors[label]
 
 
+def line_fit(measured, ideal):
+    """Offset, gain error and largest deviation of a least-squares line through measured against ideal.
+
+    The line is measured = (1 + gain error) * ideal + offset, so the offset is in the
+    units of measured and the gain error is a fraction.
+    """
+    measured = _label_values("measured", measured)
+    ideal = _label_values("ideal", ideal)
+    if measured.keys() != ideal.keys():
+        extra = sorted(map(str, measured.keys() ^ ideal.keys()))
+        raise ValueError(f"measured and ideal labels differ ({', '.join(extra)})")
+    if len(measured) < 3:
+        raise ValueError(f"a line needs at least three points, got {len(measured)}")
+
+    labels = list(measured)
+    x = np.array([ideal[label] for label in labels])
+    y = np.array([measured[label] for label in labels])
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError("measured or ideal contains infinity")
+    if np.ptp(x) == 0:
+        raise ValueError("ideal values are all equal, so no slope can be fitted")
+
+    slope, offset = np.polyfit(x, y, 1)
+    deviation = np.abs(y - (slope * x + offset))
+    return float(offset), float(slope - 1), float(deviation.max())
+
+
 def loop_gain_middlebrook(tv, ti):
     """Return ratio from Middlebrook's voltage and current injection results."""
     tv = np.asarray(tv, dtype=complex)

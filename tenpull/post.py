@@ -79,7 +79,19 @@ def transfer(run):
     ideal = {c.conversion.label: schedule.ideal_residue(c.conversion.vin, c.conversion.code, run.vref) for c in cycles}
     label, error = measure.max_error(held, ideal)
     print(f"* worst level {label}: held {held[label]:.5f} V, ideal {ideal[label]:.5f} V")
-    return {"err_mv": 1e3 * error}
+
+    # the stage does not invert, and no held residue can leave the supply
+    offset, gain_error, deviation = measure.line_fit(held, ideal)
+    if not gain_error > -1:
+        raise ValueError(f"held residues fall as their ideal rises (slope {1 + gain_error:.4g}), so the outputs are swapped")
+    if not abs(offset) < run.vdd:
+        raise ValueError(f"offset of the held residues is {offset:.4g} V, beyond the {run.vdd:g} V supply")
+    return {
+        "err_mv": 1e3 * error,
+        "offset_mv": 1e3 * offset,
+        "gain_error_pct": 100 * gain_error,
+        "deviation_mv": 1e3 * deviation,
+    }
 
 
 def phase_edge(time, phase, threshold, after):

@@ -129,6 +129,58 @@ def test_max_error_errors():
         measure.max_error({"a": math.nan}, {"a": 1.0})
 
 
+def line_points(offset, gain_error, bump=0.0):
+    """Points on a line at -1, 0 and +1 V, bent by bump, -2 bump and bump, which leave the fit alone."""
+    ideal = {"minus": -1.0, "zero": 0.0, "plus": 1.0, "half": 0.5, "minus_half": -0.5}
+    bend = {"minus": bump, "zero": -2 * bump, "plus": bump, "half": 0.0, "minus_half": 0.0}
+    measured = {label: (1 + gain_error) * x + offset + bend[label] for label, x in ideal.items()}
+    return measured, ideal
+
+
+def test_line_fit_of_a_known_line():
+    measured, ideal = line_points(4.1e-3, 1.3e-3)
+    offset, gain_error, deviation = measure.line_fit(measured, ideal)
+    assert offset == pytest.approx(4.1e-3, abs=1e-9)
+    assert gain_error == pytest.approx(1.3e-3, abs=1e-9)
+    assert deviation == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("bump", [0.35e-3, -0.35e-3])
+def test_line_fit_deviation_in_both_orders(reverse, bump):
+    measured, ideal = line_points(-2e-3, -0.5e-3, bump)
+    if reverse:
+        measured = dict(reversed(list(measured.items())))
+    offset, gain_error, deviation = measure.line_fit(measured, ideal)
+    assert offset == pytest.approx(-2e-3, abs=1e-9)
+    assert gain_error == pytest.approx(-0.5e-3, abs=1e-9)
+    assert deviation == pytest.approx(0.7e-3, abs=1e-9)
+
+
+def test_line_fit_of_a_swapped_sign():
+    measured, ideal = line_points(1e-3, 0.0)
+    swapped = {label: -value for label, value in measured.items()}
+    offset, gain_error, deviation = measure.line_fit(swapped, ideal)
+    assert offset == pytest.approx(-1e-3, abs=1e-9)
+    assert gain_error == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_line_fit_errors():
+    measured, ideal = line_points(0.0, 0.0)
+    with pytest.raises(ValueError, match="labels differ"):
+        measure.line_fit(measured, ideal | {"extra": 0.2})
+    with pytest.raises(ValueError, match="NaN"):
+        measure.line_fit(measured | {"zero": math.nan}, ideal)
+    with pytest.raises(ValueError, match="infinity"):
+        measure.line_fit(measured | {"zero": math.inf}, ideal)
+    with pytest.raises(ValueError, match="three points"):
+        measure.line_fit({"a": 0.0, "b": 1.0}, {"a": 0.0, "b": 1.0})
+    with pytest.raises(ValueError, match="all equal"):
+        measure.line_fit(measured, {label: 0.5 for label in ideal})
+    with pytest.raises(ValueError, match="empty"):
+        measure.line_fit({}, {})
+
+
 # loop gain
 
 

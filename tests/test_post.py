@@ -103,6 +103,26 @@ def test_transfer_error_keeps_its_sign_out():
     assert figures["err_mv"] == pytest.approx(7.0, abs=0.01)
 
 
+def test_transfer_fits_offset_and_gain():
+    run = post.Run("transfer", environ=ENVIRON)
+    values = {
+        c.conversion.label: 1.002 * schedule.ideal_residue(c.conversion.vin, c.conversion.code) - 0.003
+        for c in run.measured()
+    }
+    values["k3_centre"] += 0.0005
+    figures = post.transfer(synthetic_run("transfer", held_waves(run, values)))
+    assert figures["offset_mv"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["gain_error_pct"] == pytest.approx(0.2, abs=0.01)
+    assert 0.4 < figures["deviation_mv"] < 0.5
+
+
+def test_transfer_of_swapped_outputs_fails():
+    run = post.Run("transfer", environ=ENVIRON)
+    values = {c.conversion.label: -schedule.ideal_residue(c.conversion.vin, c.conversion.code) for c in run.measured()}
+    with pytest.raises(ValueError, match="swapped"):
+        post.transfer(synthetic_run("transfer", held_waves(run, values)))
+
+
 def test_clgain_of_a_stage_with_half_the_gain():
     run = post.Run("clgain", environ=ENVIRON)
     values = {c.conversion.label: 2.0 * c.conversion.vin for c in run.measured()}
