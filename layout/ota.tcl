@@ -259,26 +259,24 @@ proc pmos_switches {table} {
     return $out
 }
 
-# The three-finger shorts are split into single fingers to keep every gate
-# contact on one side; netgen merges the parallel fingers again. Those of the
-# right half have drain and source exchanged so that they mirror the left half.
+# The three-finger shorts are drawn as four single fingers of the same total
+# width, two in each half, so that the right half repeats the gates of the left
+# one in mirror order; netgen merges the parallel fingers again. The x1 shorts
+# are split in two for the same reason. Those of the right half have drain and
+# source exchanged so that they mirror the left half.
 set shorts_n {
-    MSH2a1 nfet_01v8_lvt 0.15 5.33 1 outp phi1 outn
-    MSH2b1 nfet_01v8_lvt 0.15 5.33 1 outp pre outn
-    MSH1a  nfet_01v8_lvt 0.15 4 1 x1p phi1 x1n
-    MSH2a2 nfet_01v8_lvt 0.15 5.33 1 outp phi1 outn
-    MSH2b2 nfet_01v8_lvt 0.15 5.33 1 outn pre outp
-    MSH1b  nfet_01v8_lvt 0.15 4 1 x1n pre x1p
-    MSH2b3 nfet_01v8_lvt 0.15 5.33 1 outn pre outp
-    MSH2a3 nfet_01v8_lvt 0.15 5.33 1 outn phi1 outp
+    MSH2a1 nfet_01v8_lvt 0.15 4 1 outp phi1 outn
+    MSH2b1 nfet_01v8_lvt 0.15 4 1 outp pre outn
+    MSH1a1 nfet_01v8_lvt 0.15 2 1 x1p phi1 x1n
+    MSH1b1 nfet_01v8_lvt 0.15 2 1 x1p pre x1n
+    MSH2a2 nfet_01v8_lvt 0.15 4 1 outp phi1 outn
+    MSH2b2 nfet_01v8_lvt 0.15 4 1 outp pre outn
 }
 set shorts_p {
-    MSH2c1 pfet_01v8_lvt 0.35 5.33 1 outp phi1_b outn
-    MSH2d1 pfet_01v8_lvt 0.35 5.33 1 outp pre_b outn
-    MSH2c2 pfet_01v8_lvt 0.35 5.33 1 outp phi1_b outn
-    MSH2d2 pfet_01v8_lvt 0.35 5.33 1 outn pre_b outp
-    MSH2c3 pfet_01v8_lvt 0.35 5.33 1 outn phi1_b outp
-    MSH2d3 pfet_01v8_lvt 0.35 5.33 1 outn pre_b outp
+    MSH2c1 pfet_01v8_lvt 0.35 4 1 outp phi1_b outn
+    MSH2d1 pfet_01v8_lvt 0.35 4 1 outp pre_b outn
+    MSH2c2 pfet_01v8_lvt 0.35 4 1 outp phi1_b outn
+    MSH2d2 pfet_01v8_lvt 0.35 4 1 outp pre_b outn
 }
 
 proc sided {table side} { string map [list % $side] $table }
@@ -287,6 +285,17 @@ proc mirror {table} {
     set out {}
     foreach {name type l w nf d g s} $table { set out [concat [list $name $type $l $w $nf $d $g $s] $out] }
     return $out
+}
+
+proc twin {net} { string map {outp outn outn outp x1p x1n x1n x1p} $net }
+
+# the shorts of the right half, centre outwards as the left half's
+proc opposite {table} {
+    set out {}
+    foreach {name type l w nf d g s} $table {
+        lappend out ${name}_right $type $l $w $nf [twin $d] $g [twin $s]
+    }
+    return [mirror $out]
 }
 
 # Each matched pair is split into four units per half, p n n p on the left and
@@ -319,17 +328,19 @@ proc dummy {table rail name} {
 }
 
 
-# rows, left to right
+# Rows, left to right. Every device of the right half sits at the mirror place of
+# its counterpart in the left half, and the CMFB2 switches mirror the CMFB1 ones,
+# so that each twin meets the same clock drops in the same places.
 set gap(n) 1.6
 set gap(p) 2.0
 set left_n [concat [nmos_switches $cmfb_left] [nmos_switches [sided $switches p]] \
-    [dummy $pair_n vss DN_left] [quads $pair_n left] [lrange $shorts_n 0 31]]
-set right_n [concat [lrange $shorts_n 32 end] [quads $pair_n right] [dummy $pair_n vss DN_right] \
-    [mirror [nmos_switches [sided $switches n]]] [nmos_switches $cmfb_right]]
+    [dummy $pair_n vss DN_left] [quads $pair_n left] $shorts_n]
+set right_n [concat [opposite $shorts_n] [quads $pair_n right] [dummy $pair_n vss DN_right] \
+    [mirror [nmos_switches [sided $switches n]]] [mirror [nmos_switches $cmfb_right]]]
 set left_p [concat [pmos_switches $cmfb_left] [pmos_switches [sided $switches p]] \
-    [dummy $pair_p vdd DP_left] [quads $pair_p left] [lrange $shorts_p 0 23]]
-set right_p [concat [lrange $shorts_p 24 end] [quads $pair_p right] [dummy $pair_p vdd DP_right] \
-    [mirror [pmos_switches [sided $switches n]]] [pmos_switches $cmfb_right]]
+    [dummy $pair_p vdd DP_left] [quads $pair_p left] $shorts_p]
+set right_p [concat [opposite $shorts_p] [quads $pair_p right] [dummy $pair_p vdd DP_right] \
+    [mirror [pmos_switches [sided $switches n]]] [mirror [pmos_switches $cmfb_right]]]
 
 proc width {table row} {
     set total 0
@@ -345,13 +356,20 @@ proc row {row table x dir} {
 }
 
 # Bus order in the channel, bottom up; a slash shares one height between halves.
-# The buses of the two sides run in mirror order about the inp/inn pair, between
-# the quiet vcmo and vcmi, so that every p net has the same neighbours as its n twin
-# and each output lies as far from its own summing node as from the other one. The
-# outputs sit next to the cascode sources, which their Cc ties to them anyway, and
-# never next to x1p or x1n, where a bus-long Miller capacitance would slow the loop.
-# The quiet cascode biases vcn and vcp part gp1 from gp2: side by side, 14.6 fF from
-# gp2 to gp1 fed stage 1's own output back to its PMOS input and cost 10 dB of gain.
+# P~N is a twisted pair on two heights: P runs low and N high in the left half,
+# and they swap on the axis. Each twin then meets every neighbour over one half,
+# and its drops in one half mirror those of the other twin in the other half, so
+# both meet every line with the same capacitance. Plain buses in mirror order gave
+# the twins different neighbours (gp1p met vcn where gp1n met vcp) and drops of
+# different lengths, and a few tenths of a femtofarad of difference on gp1 from a
+# clock is already a millivolt of output offset.
+# Adjacent pairs are ordered so that the nets next to each other are of one side.
+# The outputs sit next to the cascode sources, which their Cc ties to them anyway,
+# and never next to x1, where a bus-long Miller capacitance would slow the loop,
+# nor next to the summing nodes. NET* is a shield that runs as far as the buses on
+# either side: vcn parts gp1 from gp2 over their whole length, because 14.6 fF
+# from gp2 to gp1 fed stage 1's own output back to its PMOS input and cost 10 dB
+# of gain, and the same coupling from the other side is positive feedback.
 # NET@LAYER takes only the pins of NET on that layer. The CLS1 refresh plates r1pb
 # and r1nb float into gp1 in phi1 and carry the charge that wiring coupled to them
 # at the end of phi2; each of their switch drops that crossed the output, x1 and
@@ -361,16 +379,19 @@ proc row {row table x dir} {
 set buses {
     r1pb@m2/r1nb@m2
     phi1 phi2 pre phi1_b phi2_b pre_b vcmo
-    outp spp snp x1p gp2p vcn gp1p inp inn gp1n vcp gp2n x1n snn spn outn
+    outp~outn spn~spp snp~snn x1n~x1p gp2p~gp2n vcn* gp1p~gp1n inn~inp vcp
     vcmi vbp1 vbn2 vbp2 vctl1 vctl2 cm1s cm1g gc1 cm2s cm2g gc2
-    r1pa/r1na r1pb@m4/r1nb@m4 r2pa/r2na r2pb/r2nb r3pa/r3na r3pb/r3nb r4pa/r4na r4pb/r4nb r5a r5b r6a r6b
+    r1pa/r1na r1pb@m4/r1nb@m4 r2pa/r2na r2pb/r2nb r3pa/r3na r3pb/r3nb r4pa/r4na r4pb/r4nb r5a/r6a r5b/r6b
 }
 
 # floor plan
 set rowy(n) 0.0
 set channel 8.0
 set pitch_bus 1.0
-set channel_top [expr {$channel + ([llength $buses] - 1) * $pitch_bus + 0.5}]
+set levels [expr {[llength $buses] + [llength [lsearch -all $buses *~*]]}]
+set channel_top [expr {$channel + ($levels - 1) * $pitch_bus + 0.5}]
+# both rows keep clear of the axis, where the twisted pairs cross
+set axis 1.2
 set ring_n_low -1.2
 set ring_n_high 6.8
 set ring_p_low [expr {$channel_top + 1.1}]
@@ -383,9 +404,9 @@ set tap(p,gate) $ring_p_low
 
 # transistor rows
 foreach r {n p} {
-    set half($r) [expr {max([width [set left_$r] $r], [width [set right_$r] $r])}]
-    row $r [set left_$r] [expr {-[width [set left_$r] $r] + $gap($r) / 2.0}] 1
-    row $r [set right_$r] [expr {$gap($r) / 2.0}] -1
+    set half($r) [expr {max([width [set left_$r] $r], [width [set right_$r] $r]) + $axis}]
+    row $r [set left_$r] [expr {-[width [set left_$r] $r] + $gap($r) / 2.0 - $axis}] 1
+    row $r [set right_$r] [expr {$gap($r) / 2.0 + $axis}] -1
 }
 
 # guard rings and well
@@ -448,28 +469,108 @@ foreach {side sign list_below} [list p -1 [concat [sided $caps_below p] $caps_le
     }
 }
 
+# one bus piece with the drops of the pins given
+proc bus {part y pins x0 x1} {
+    set xs {}
+    foreach item $pins {
+        lassign $item x yp layer width
+        drop $layer $x $yp $y $width
+        if {$layer eq "m2"} { square via2 $x $y 0.14 } else { square via3 $x $y 0.16 }
+        lappend xs $x
+    }
+    set left [expr {$x0 eq "" ? [tcl::mathfunc::min {*}$xs] - 0.3 : $x0}]
+    set right [expr {$x1 eq "" ? [tcl::mathfunc::max {*}$xs] + 0.3 : $x1}]
+    rect m3 $left [expr {$y - 0.22}] $right [expr {$y + 0.22}]
+    set ::busx($part) [list $left $right]
+    set ::busy($part) $y
+    set ::label([lindex [split $part @] 0]) [list [expr {$left + 0.04}] $y]
+}
+
+# Twisted pair: the low net steps up on metal3 at the axis, and the high net
+# bridges over that step on metal4 between two vias clear of it. In each half
+# both buses run as far as the farther of the two, so that a drop of another
+# net crosses both twins or neither. A switch drop of gp1 or inp that crossed
+# only the output bus of its own side fed the output back in phase to the input
+# and gave the OTA alone a negative DC gain.
+proc twisted {low high y0 y1} {
+    set reach 0.9
+    set middle [expr {($y0 + $y1) / 2.0}]
+    foreach net [list $low $high] {
+        set sides($net,left) {}
+        set sides($net,right) {}
+        foreach item $::pins($net) {
+            lassign $item x yp layer
+            if {abs($x) < ($layer eq "m4" ? $reach + 0.77 : 0.5)} { error "pin of $net at $x is on the axis" }
+            lappend sides($net,[expr {$x < 0 ? "left" : "right"}]) $item
+        }
+        if {$sides($net,left) eq "" || $sides($net,right) eq ""} { error "twisted $net needs pins in both halves" }
+    }
+    set xs {}
+    foreach item [concat $sides($low,left) $sides($high,left) $sides($low,right) $sides($high,right)] {
+        lappend xs [lindex $item 0]
+    }
+    set outer_left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set outer_right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    bus $low $y0 $sides($low,left) $outer_left 0.22
+    bus $low:right $y1 $sides($low,right) -0.22 $outer_right
+    rect m3 -0.22 [expr {$y0 - 0.22}] 0.22 [expr {$y1 + 0.22}]
+    bus $high $y1 $sides($high,left) $outer_left [expr {0.25 - $reach}]
+    bus $high:right $y0 $sides($high,right) [expr {$reach - 0.25}] $outer_right
+    square via3 -$reach $y1 0.16
+    square via3 $reach $y0 0.16
+    rect m4 [expr {-$reach - 0.25}] [expr {$middle - 0.25}] [expr {-$reach + 0.25}] [expr {$y1 + 0.25}]
+    rect m4 [expr {-$reach - 0.25}] [expr {$middle - 0.25}] [expr {$reach + 0.25}] [expr {$middle + 0.25}]
+    rect m4 [expr {$reach - 0.25}] [expr {$y0 - 0.25}] [expr {$reach + 0.25}] [expr {$middle + 0.25}]
+}
+
+# outermost pins of the nets of one entry of the bus order
+proc extent {entry} {
+    set xs {}
+    foreach net [split [string map {~ / * ""} $entry] /] {
+        foreach item $::pins([lindex [split $net @] 0]) { lappend xs [lindex $item 0] }
+    }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+}
+
 # buses with their drops
 set level 0
-foreach entry $buses {
+foreach entry $buses index [lsearch -all $buses *] {
     set y [expr {$channel + $level * $pitch_bus}]
+    foreach net [split [string map {~ / * ""} $entry] /] {
+        if {![info exists pins([lindex [split $net @] 0])]} { error "bus $net has no pins" }
+    }
+    if {[string match *~* $entry]} {
+        lassign [split $entry ~] low high
+        twisted $low $high $y [expr {$y + $pitch_bus}]
+        incr level 2
+        continue
+    }
+
+    # a shield runs as far as the buses on either side of it
+    if {[string match {*\*} $entry]} {
+        set net [string trimright $entry *]
+        lassign [extent $net] x0 x1
+        foreach side [list [expr {$index - 1}] [expr {$index + 1}]] {
+            lassign [extent [lindex $buses $side]] a b
+            set x0 [expr {min($x0, $a)}]
+            set x1 [expr {max($x1, $b)}]
+        }
+        bus $net $y $pins($net) $x0 $x1
+        incr level
+        continue
+    }
+
     foreach part [split $entry /] {
         lassign [split $part @] net only
-        if {![info exists pins($net)]} { error "bus $net has no pins" }
-        set busy($part) $y
-        set xs {}
+        set chosen {}
         foreach item $pins($net) {
-            lassign $item x yp layer width
-            if {$only ne "" && $layer ne $only} { continue }
-            drop $layer $x $yp $y $width
-            if {$layer eq "m2"} { square via2 $x $y 0.14 } else { square via3 $x $y 0.16 }
-            lappend xs $x
+            if {$only eq "" || [lindex $item 2] eq $only} { lappend chosen $item }
         }
-        set busx($part) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
-        rect m3 [lindex $busx($part) 0] [expr {$y - 0.22}] [lindex $busx($part) 1] [expr {$y + 0.22}]
-        set label($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] $y]
+        bus $part $y $chosen "" ""
     }
     incr level
 }
+
 # the one link of each bus split by layer: its outermost nmos drop continues to the upper bus
 foreach part [array names busy *@m4] {
     set net [lindex [split $part @] 0]

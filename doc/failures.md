@@ -46,6 +46,27 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **Stage 1 fed its own output back to its PMOS input through the channel.** With the extracted OTA the stage's dc_gain row read 67.0 dB at worst against 78.0 dB on the schematic, the OTA alone 69.1 dB, and at the crossed corner ff_hot_lv (ff, 85 C, 1.7 V) the row fell to 65.5 dB against 66 dB. The buses of gp1 and gp2 ran side by side across the channel, 14.6 fF from gp2p to gp1p against 0.3 fF to gp1n. gp2 follows x1, so a fraction of stage 1's output came back onto the PMOS input gate, which CLS1 and about 125 fF of wiring hold, and closed a local loop that caps the gain of stage 1. The quiet cascode biases vcn and vcp now run between gp1 and gp2 on each side, and the OTA alone gives 75.0 dB at worst (signoff/ota.toml, outside CI).
 
+**The drawn halves of the OTA were not equal.** With the extracted OTA the residue error at tt rose from 2.1 mV on the schematic to 5.3 mV, and a straight-line fit of the held residues showed an output offset of +4.1 mV. The twins of each differential pair met different lines: the buses ran in mirror order about the summing nodes, so gp1p lay beside vcn and gp1n beside vcp (3.5 and 4.4 fF), outp beside vcmo and outn beside vcmi, and the p and n drops crossed different buses. The CMFB2 switches stood in the order of the CMFB1 switches instead of its mirror, and the shorts of the outputs and of x1 had different gates at mirror places.
+
+Each differential pair now runs as a twisted pair of buses that swap heights on the axis, so each twin lies low in one half and high in the other, and every device of the right half, the CMFB2 switches and the split shorts included, sits at the mirror place of its counterpart. No twin now meets a line shared by both halves more than 0.1 fF differently from its counterpart (extraction of the OTA alone), and the CMFB lines meet them in equal pairs (gp1p to r5b as gp1n to r6b). Twisting the buses and splitting the shorts alone moved the offset to -2.8 mV. Mirroring the CMFB2 switches then removed differences of 0.15 fF from gp1 to phi2_b and 0.26 fF to pre_b, and with them that offset. gp1 floats on CLS1 in the hold phase, so by estimate 0.15 fF against a 1.8 V clock step is about 0.6 mV on gp1 and about 3 mV at the output.
+
+That layout gave the OTA alone a negative DC gain in its own testbench (row ota_dc_gain), although the stage met every figure of its transfer testbench. In each half only the bus of that half's own output ran out to the switches and capacitors of that side, so the switch drops of inp and gp1p crossed outp and never outn. The 0.25 fF more from each output to the inputs of its own side than to those of the other side was positive feedback. The earlier layout had nearly as much (0.18 fF), but also 5.5 fF from gp2 to gp1 of the same side, which lowers the gain of stage 1 and had fallen to 1.9 fF. Both buses of every pair now run as far as the farther of the two, and vcn, the shield between gp1 and gp2, runs as far as they do. The difference is now 0.01 fF, ota_dc_gain is 76.9 dB at worst (ff_hot, against 75.1 dB before), and the extracted wiring has grown from 4,367 to 4,738 fF, most of it between the twins of each pair.
+
+The figures below come from `signoff sim signoff/tenpull.toml transfer` (extracted OTA, outside CI) and the fit of the 24 held residues that the transfer testbench prints.
+
+| Corner, mode | OTA | err_mv | offset_mv | gain_error_pct | deviation_mv |
+| --- | --- | --- | --- | --- | --- |
+| tt, imaging | schematic | 2.12 | +0.09 | +0.26 | 0.97 |
+| tt, imaging | earlier layout | 5.34 | +4.08 | +0.13 | 0.71 |
+| tt, imaging | mirrored layout | 1.07 | +0.04 | +0.08 | 0.70 |
+| tt, monitor | schematic | 2.07 | +0.09 | +0.24 | 1.22 |
+| tt, monitor | earlier layout | 5.03 | +3.81 | +0.12 | 0.63 |
+| tt, monitor | mirrored layout | 0.95 | -0.05 | +0.07 | 0.85 |
+| ff_cold, imaging | earlier layout | 5.95 | +4.56 | +0.12 | 0.88 |
+| ff_cold, imaging | mirrored layout | 0.68 | +0.05 | +0.05 | 0.39 |
+| ff_cold, monitor | earlier layout | 5.44 | +4.14 | +0.08 | 0.47 |
+| ff_cold, monitor | mirrored layout | 0.65 | -0.13 | +0.02 | 0.42 |
+
 ## Testbenches
 
 **KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU.
