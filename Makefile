@@ -64,11 +64,22 @@ stage: setup all
 sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# every configuration in signoff/, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration in signoff/, the locked limits files aside. they run side by side,
+# because the core's layout checks and short runs alone would leave most cores idle for
+# minutes; each prints its log when all have ended, and any failed run fails the target
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # crossed corners outside the lock, recorded in doc/crossed_corners.md
 crossed: setup all
