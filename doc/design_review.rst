@@ -5,6 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the limits. A second reading of the plan added
 cases S1 to S3, and a review of the first transistor-level cut, by reading
 its netlists and testbenches and by running crossed corners, added T1 to T7.
+A review of the extracted stage, by running CI again on a clean clone and
+reading its netlists, loop and transfer results, added U1 to U3.
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the testbench, row or test that covers it.
 
@@ -229,3 +231,55 @@ none, and the testbench, row or test that covers it.
      - Broken down by device group and one attempt made (README, noise).
        The attempt did not reach the row and was not kept.
      - Stretch row noise, printed and not gating.
+   * - U1
+     - The loop testbench read the feedback factor as 0.110 to 0.187 over the
+       locked corners, 0.157 at tt in imaging mode and 0.131 in monitor mode,
+       against the 0.125 that CF over CF, CS and the CDAC allows. dc_gain was
+       read from the same ratio.
+     - high
+     - The drawn OTA couples its outputs onto its own input gates by about a
+       femtofarad a side, on the gate side of the break, so no break opens
+       that path. Times a gain near 10,000 at 10 kHz it is a local loop
+       comparable with the summing node, and the return ratio is no longer
+       gain times feedback factor. The common mode at the gates was traced
+       too and moved the figure by less than 2%. The feedback factor is now
+       fitted over 10 to 316 kHz as the part of the return ratio that scales
+       with the gain, and reads 0.107 to 0.111 at every locked corner. The
+       measurement fails outside (0, 0.125]. dc_gain is the differential gain
+       from the gates at 10 kHz with the gate common mode solved out by the
+       common-mode run (design failures, testbenches).
+     - Rows dc_gain and phase_margin, loop testbench figure beta,
+       test_feedback_factor_with_a_coupled_second_gate,
+       test_feedback_factor_above_the_bound_fails and
+       test_common_mode_at_the_gates_leaves_the_gain.
+   * - U2
+     - function_tt rose from 2.07 mV on the schematic to 5.34 mV on the
+       extracted OTA. A straight-line fit of the held residues gave an output
+       offset of +4.1 mV at tt in imaging mode, so the drawn halves differed.
+     - medium
+     - The outputs sat at the two ends of a bus order mirrored top to bottom,
+       each PMOS input gate had a different cascode bias line beside it, and
+       the CMFB2 switches and the output shorts were not mirror images. Each
+       p and n bus pair now swaps height at the centre line, both buses of a
+       pair run equally far, and the CMFB2 switches and the shorts are
+       mirrored. No twin of the signal path meets a clock, supply, bias or
+       output line more than 0.15 fF differently from its counterpart, and
+       the offset at tt in imaging mode is +0.04 mV (design failures,
+       layout).
+     - Rows function_tt and function, the transfer testbench figures
+       offset_mv, gain_error_pct and deviation_mv, test_line_fit_of_a_known_line
+       and test_transfer_fits_offset_and_gain.
+   * - U3
+     - ``.ci/run`` took 3333 to 3922 s on 8 cores against the 30 minutes CI
+       aims at.
+     - high
+     - Every deck prints ngspice's resource usage and ``make cost`` tabulates
+       it. The settle testbench runs its warm-up at the default tolerance
+       until six cycles before it ends, and puts a time point every hundredth
+       of a period only through the four timed holds (a maximum step of a
+       hundredth of a period throughout read settle_ns up to 5.4 ns high).
+       The configurations run side by side. KLU for the loop transient was
+       tried and rejected, because it stopped the imaging-mode run for a
+       time step too small.
+     - CI wall time and the cost table in the README, tests in
+       tests/test_cost.py and tests/test_schedule.py.
