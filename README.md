@@ -68,7 +68,7 @@ Against the CI run of commit 6b3e7a3, before the refresh gates that pass vbn2, v
 
 ## Layout
 
-The OTA core (`layout/ota.tcl`, 162 devices) is placed with the kit's own device generators in an NMOS row and a PMOS row, each in its own guard ring, with one substrate ground. Each matched pair is split into four units, p n n p in the left half and n p p n in the mirrored right half, with dummies at both ends. The MIM capacitors are columns of the 0.125 pF unit cell, p side on the left and n side mirrored on the right. Each net runs on one metal3 bus in a central channel, and the output buses are kept apart from the summing-node buses (1.1 to 1.4 fF from each output to each summing node in the extraction of commit 6b3e7a3). `make layout` draws it, and `make test` draws it again from the script before the sign-off.
+The OTA core (`layout/ota.tcl`, 162 devices) is placed with the kit's own device generators in an NMOS row and a PMOS row, each in its own guard ring, with one substrate ground. Each matched pair is split into four units, p n n p in the left half and n p p n in the mirrored right half, with dummies at both ends. The MIM capacitors are columns of the 0.125 pF unit cell, p side on the left and n side mirrored on the right. Each net runs on one metal3 bus in a central channel, and the output buses are kept apart from the summing-node buses. The buses of each differential pair are twisted: they swap heights at the centre line, so each net lies low in one half and high in the other, and both buses of a pair run equally far. Every device of the right half, the CMFB2 switches and the split output shorts included, sits at the mirror place of its counterpart. In the extraction of the OTA alone no twin of the signal path (in, gp1, gp2, x1, sp, sn and out) meets a clock, supply, bias or output line more than 0.15 fF differently from its twin. The lines of the two CMFBs are the exception, because each CMFB lies in one half. `make layout` draws the core, and `make test` draws it again from the script before the sign-off.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -97,9 +97,9 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 | Testbench | Method | Figures |
 | --- | --- | --- |
-| transfer | 24 conversions: every level at the centre and both edges of its code range, and full scale at both ends, each full-scale residue also directly after the opposite one, read as the next stage holds them | err_mv |
-| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after the two predecessors | settle_ns, memory_mv |
-| loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
+| transfer | 24 conversions: every level at the centre and both edges of its code range, and full scale at both ends, each full-scale residue also directly after the opposite one, read as the next stage holds them. A straight line fitted to the held residues against their ideal values gives the output offset, the gain error and the largest deviation about the line | err_mv, offset_mv, gain_error_pct, deviation_mv |
+| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after the two predecessors. The run is at reltol 1e-4 from six cycles before the end of the warm-up, and has a time point every hundredth of a period through each timed hold | settle_ns, memory_mv |
+| loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection. The feedback factor is fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, apart from the OTA's own coupling from its outputs onto its input gates, and must lie in (0, 0.125]. dcgain_db is the differential gain from the gates at 10 kHz with the gate common mode solved out | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
 | startup | 60 cycles from the supply ramp at reltol 1e-4, each level shift averaged over the second half of its sample phase. The testbench fails unless cycles 50 to 60 move by less than a tenth of each band, and the residue must also lie within 10 mV of its ideal value | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
 | power | Mean supply power over ten conversions | power_mw |

@@ -69,7 +69,7 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 
 ## Testbenches
 
-**KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU.
+**KLU made the loop testbench slow.** With the 1 GH ties in the netlist, the monitor-mode transient of the loop testbench ran for more than 11 minutes of CPU time against 2 minutes with the default solver. The loop testbench now runs without KLU. On the extracted stage KLU was tried again for the transient alone: in imaging mode it stopped at 3.1 us for a time step too small, and in monitor mode it was 12% faster, so the transient stays on the default solver.
 
 **A broken CMFB loop read as positive feedback.** Opening one CMFB leaves the CF common-mode loop without that stage's control, so its gain is far above one and the return ratio of the opened CMFB starts near -5. The margin of such a loop is taken as the angle between the return ratio and -1 at the crossover, where the Nyquist plot of an open-loop unstable loop must keep its distance.
 
