@@ -34,37 +34,43 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 6b72655 (2026-12-20), with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit a75f71e (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 26.1 ns | ss_cold | 19.7 ns (ss_cold) |
-| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 77.0 ns | ss_cold | 72.2 ns (ss_cold) |
-| memory (project row), same step after either sign | at most 1 mV | 0.49 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
-| phase_margin | at least 55 deg | 65.0 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
-| cm_phase_margin | at least 55 deg | 75.3 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 29.8 ns | ss_cold | 19.7 ns (ss_cold) |
+| settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 91.5 ns | ss_cold | 72.2 ns (ss_cold) |
+| memory (project row), same step after either sign | at most 1 mV | 0.51 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
+| phase_margin | at least 55 deg | 63.7 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
+| cm_phase_margin | at least 55 deg | 75.7 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
 | cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.214 | ss_cold, imaging | 0.207 (ff_cold, monitor) |
-| dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 72.2 dB | ff_hot, imaging | 78.0 dB (ss_cold, monitor) |
+| dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 74.8 dB | ff_hot, monitor | 78.0 dB (ss_cold, monitor) |
 | startup_level_shift | at most 40 cycles | 25 cycles | ss_hot, imaging | 26 cycles (ss_hot, imaging, see note) |
 | startup_residue | at most 40 cycles | 10 cycles | ss_cold, imaging | 9 cycles (ss_cold and ss_hot, imaging, see note) |
-| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.10% | tt, imaging, sample 8 | 0.26% (tt, imaging, sample 9) |
+| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.067% | tt, monitor, sample 7 | 0.26% (tt, imaging, sample 9) |
 | power_img | at most 4 mW | 2.15 mW | tt, imaging | 2.18 mW |
-| power_mon | at most 1.2 mW | 0.547 mW | tt, monitor | 0.567 mW |
-| function_tt, residue error over all seven levels | at most 10 mV | 5.34 mV | tt, imaging | 2.07 mV (tt, imaging) |
-| function | at most 10 mV | 5.95 mV | ff_cold, imaging | 2.29 mV (ff_cold, imaging) |
+| power_mon | at most 1.2 mW | 0.545 mW | tt, monitor | 0.567 mW |
+| function_tt, residue error over all seven levels | at most 10 mV | 1.07 mV | tt, imaging | 2.07 mV (tt, imaging) |
+| function | at most 10 mV | 1.07 mV | tt, imaging | 2.29 mV (ff_cold, imaging) |
 | clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.37 mW | tt, sample 5 | 2.40 mW |
-| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.609 mW | tt, sample 5 | 0.634 mW |
+| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.601 mW | tt, sample 5 | 0.634 mW |
 | bias_startup (project row), bias generator alone | at most 1 us | 0.014 us | ss_cold, monitor, 200 ns ramp | the same (no OTA in it) |
-| noise (stretch), an estimate from .noise | at most 200 uV | 341 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
+| noise (stretch), an estimate from .noise | at most 200 uV | 364 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
 | model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold, sfdr | | not built | | |
 
 In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
-signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors in both decks, an LVS match of 162 devices and 25 ports, 4,367 fF of extracted wiring capacitance, and ota_dc_gain of 75.1 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt (the faults check passed in 220 s). With the fault on the earlier bus order the transfer error at tt was 208 mV in imaging mode and 203 mV in monitor mode, in a run outside CI; on the present order only the faults check was run.
+The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.04 mV, a gain error of +0.08% and at most 0.70 mV about the line. Over the locked corners the offset lies within 0.14 mV of zero.
 
-Against the schematic, the extracted OTA lowers the worst DC gain of the stage from 78.0 to 72.2 dB and the worst phase margin from 73.1 to 65.0 deg. The loop testbench reads the feedback factor as 0.156 at tt in imaging mode against 0.113 on the schematic; it divides the return ratio by the OTA's own gain from its gates, and that change has not been traced. The couplings found and mended in the drawn core are described under Layout.
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt at 56.4 mV (faults check passed in 107 s).
 
-Against the CI run of commit 6b3e7a3, before the refresh gates that pass vbn2, vctl1, vctl2 and vcmo got LVT nfets, the figures moved little: settle_img from 26.6 to 26.1 ns, start-up from 26 and 11 to 25 and 10 cycles, memory from 0.50 to 0.49 mV, and function from 5.81 to 5.95 mV at ff_cold (that rise was not traced). The change was made for the crossed corner fs_cold_lv, where the start-up had missed (crossed corners documents).
+### What moved
+
+Against the CI runs of commits 6b72655 and 5bce99c, which gave the same figures, three changes moved the figures. Each change was also run alone at some corners with `signoff sim`, outside CI, and those runs give the split below.
+
+- The loop testbench read its feedback factor above the bound (0.157 at tt in imaging mode, 0.187 at ss_cold), because the drawn OTA couples its outputs onto its own input gates on the gate side of the break (Design failures, Testbenches). The fit that takes that coupling apart gives 0.109 at tt on the layout of that run and 0.105 on the present one. dc_gain is now the differential gain from the gates and moved from 72.2 to 72.3 dB at ff_hot in imaging mode by the method alone, on the layout of that run. The noise estimate refers the track-phase noise through the feedback factor, so it rose from 341 to 345 uV at ff_hot by the method alone.
+- The drawn halves of the OTA are now equal (Layout, and Design failures). function_tt fell from 5.34 to 1.07 mV and function from 5.95 to 1.07 mV, the output offset at tt in imaging mode from +4.1 to +0.04 mV, and ota_dc_gain rose from 75.1 to 76.9 dB, because the switch drops of each half no longer cross only the output bus of their own side. Both buses of every pair now run equally far, which adds about 40 fF to each summing node and PMOS input gate. Settling is slower for it: settle_img moved from 25.9 to 29.8 ns and settle_mon from 74.6 to 91.5 ns at ss_cold (the earlier values from the present settle testbench on the earlier layout, outside CI), phase_margin from 65.0 to 63.7 deg, and the noise estimate from 345 to 364 uV. The worst dc_gain rose to 74.8 dB.
+- The settle testbench now puts a time point every hundredth of a period through each timed hold, where it had a maximum step of a hundredth of a period throughout. The old step read the settling tail late: at ss_cold settle_img moved from 26.1 to 25.9 ns and settle_mon from 77.0 to 74.6 ns on the earlier layout, each within 0.15 ns of a run at a four times finer step. memory_mv moved by at most 0.007 mV.
 
 ## Layout
 
@@ -89,7 +95,7 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
@@ -109,7 +115,25 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-That `.ci/run` on a clean clone of commit 6b72655 with an empty HOME took 3922 s of wall time on 8 cores, 3252 s of it in the stage's specification rows. For its first 38 minutes the machine also ran eight crossed-corner runs on four cores and a settle run on two, so the figure is high; the run before it (commit 6b3e7a3), which shared the machine for longer, took 5758 s. The extracted OTA adds about 4.4 pF of wiring capacitance on many small nets, and the start-up and settle testbenches run at reltol 1e-4 (a settle run took about 11.5 minutes at ff_cold outside CI, against about 7 minutes at the default tolerance). The 30 minute target for CI on 8 cores is missed.
+The `.ci/run` on a clean clone of commit a75f71e, with an empty HOME and nothing else on the machine, took 1390 s of wall time on 8 cores, 1388 s of it in `make test`. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight runs on the machine. A lightly loaded machine gives about two thirds of them.
+
+| Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
+| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
+| startup | 10 | 2695 | 311 | ss_cold, monitor | 213466 | 78561 | 1097198 |
+| settle | 10 | 2181 | 242 | ss_cold, imaging | 134312 | 37249 | 641749 |
+| clgain | 24 | 1435 | 73 | tt, monitor, sample 1 | 116209 | 24520 | 614521 |
+| loop | 10 | 1396 | 208 | ss_hot, imaging | 47539 | 10334 | 377270 |
+| transfer | 10 | 961 | 106 | ff_cold, imaging | 77829 | 16634 | 413671 |
+| noise | 10 | 926 | 107 | ss_cold, monitor | 44156 | 9719 | 261310 |
+| ota_gain (signoff/ota.toml) | 5 | 738 | 156 | ss_hot | 78796 | 5873 | 267972 |
+| transfer, planted layout fault | 2 | 189 | 96 | tt, monitor | 15605 | 3482 | 81278 |
+| power | 2 | 130 | 75 | tt, imaging | 11345 | 2563 | 59626 |
+| bias_startup | 20 | 38 | 4 | ff_cold, imaging, 100 us ramp | 212770 | 20 | 427968 |
+| all | 103 | 10689 | | | 952027 | 188955 | 4242563 |
+
+The stage's rows end after about 21 minutes, and the planted fault's rerun takes the last 107 s. No single run holds the wall time: the longest (start-up at ss_cold, 311 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and the 24 mismatch runs of clgain, which are 88% warm-up.
+
+The settle testbench was the largest cost before this run. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 
 ## Documents
 

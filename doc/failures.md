@@ -50,7 +50,7 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 Each differential pair now runs as a twisted pair of buses that swap heights on the axis, so each twin lies low in one half and high in the other, and every device of the right half, the CMFB2 switches and the split shorts included, sits at the mirror place of its counterpart. In the extraction of the OTA alone, no twin of the signal path (in, gp1, gp2, x1, sp, sn and out) now meets a clock, supply, bias or output line more than 0.15 fF differently from its counterpart. The exceptions are the lines of the two CMFBs, whose switches and capacitors lie in one half each, so that gp1p meets vctl1 and r5b as gp1n meets vctl2 and r6b (up to 2 fF on x1, whose buses reach past the CMFB capacitors). Twisting the buses and splitting the shorts alone moved the offset to -2.8 mV. Mirroring the CMFB2 switches then removed differences of 0.15 fF from gp1 to phi2_b and 0.26 fF to pre_b, and with them that offset. gp1 floats on CLS1 in the hold phase, so by estimate 0.15 fF against a 1.8 V clock step is about 0.6 mV on gp1 and about 3 mV at the output.
 
-That layout gave the OTA alone a negative DC gain in its own testbench (row ota_dc_gain), although the stage met every figure of its transfer testbench. In each half only the bus of that half's own output ran out to the switches and capacitors of that side, so the switch drops of inp and gp1p crossed outp and never outn. The 0.25 fF more from each output to the inputs of its own side than to those of the other side was positive feedback. The earlier layout had nearly as much (0.18 fF), but also 5.5 fF from gp2 to gp1 of the same side, which lowers the gain of stage 1 and had fallen to 1.9 fF. Both buses of every pair now run as far as the farther of the two, and vcn, the shield between gp1 and gp2, runs as far as they do. The difference is now 0.01 fF, ota_dc_gain is 76.9 dB at worst (ff_hot, against 75.1 dB before), and the extracted wiring has grown from 4,367 to 4,738 fF, most of it between the twins of each pair. That capacitance slows the settling: at tt in imaging mode settle_ns went from 22.5 to 25.7 ns, and at ss_cold it is 29.9 ns against 26.1 ns before, while memory at ff_hot in monitor mode stayed at 0.50 mV (0.49 mV before). Running only the output buses that far gave 23.7 ns at tt but 0.67 mV of memory at ff_hot in monitor mode, so it was not kept.
+That layout gave the OTA alone a negative DC gain in its own testbench (row ota_dc_gain), although the stage met every figure of its transfer testbench. In each half only the bus of that half's own output ran out to the switches and capacitors of that side, so the switch drops of inp and gp1p crossed outp and never outn. The 0.25 fF more from each output to the inputs of its own side than to those of the other side was positive feedback. The earlier layout had nearly as much (0.18 fF), but also 5.5 fF from gp2 to gp1 of the same side, which lowers the gain of stage 1 and had fallen to 1.9 fF. Both buses of every pair now run as far as the farther of the two, and vcn, the shield between gp1 and gp2, runs as far as they do. The difference is now 0.01 fF, ota_dc_gain is 76.9 dB at worst (ff_hot, against 75.1 dB before), and the extracted wiring has grown from 4,367 to 4,738 fF, most of it between the twins of each pair. That capacitance slows the settling: at tt in imaging mode settle_ns went from 22.5 to 25.7 ns, and at ss_cold it is 29.9 ns against 26.1 ns before, while memory at ff_hot in monitor mode stayed at 0.50 mV (0.49 mV before). Running only the output buses that far gave 23.7 ns at tt but 0.67 mV of memory at ff_hot in monitor mode, so it was not kept. In the CI run of commit a75f71e settle_img is 29.8 ns and settle_mon 91.5 ns at worst (ss_cold), against 25.9 and 74.6 ns from the same settle testbench on the earlier layout, both well within their limits.
 
 These figures and the ones below come from `signoff sim signoff/tenpull.toml` (extracted OTA, outside CI) and the fit of the 24 held residues that the transfer testbench prints.
 
