@@ -247,11 +247,14 @@ none, and the testbench, row or test that covers it.
        with the gain, and reads 0.107 to 0.111 at every locked corner. The
        measurement fails outside (0, 0.125]. dc_gain is the differential gain
        from the gates at 10 kHz with the gate common mode solved out by the
-       common-mode run (design failures, testbenches).
+       common-mode run, and must agree within 1 dB with the gain of the
+       current-injection run that the fit holds to the return ratio (design
+       failures, testbenches).
      - Rows dc_gain and phase_margin, loop testbench figure beta,
        test_feedback_factor_with_a_coupled_second_gate,
-       test_feedback_factor_above_the_bound_fails and
-       test_common_mode_at_the_gates_leaves_the_gain.
+       test_feedback_factor_above_the_bound_fails,
+       test_common_mode_at_the_gates_leaves_the_gain and
+       test_open_loop_gain_off_by_a_factor_of_two_fails.
    * - U2
      - function_tt rose from 2.07 mV on the schematic to 5.34 mV on the
        extracted OTA. A straight-line fit of the held residues gave an output

@@ -36,6 +36,10 @@ FIT_POINTS = 4
 FIT_TOLERANCE = 2e-3
 FIT_CONDITION = 20
 
+# the gate-to-output gain of the voltage runs must agree with that of the current run,
+# which the feedback-factor fit holds to the return ratio
+GAIN_AGREEMENT_DB = 1.0
+
 
 def combine(values, loop, current=False):
     """Differential, common-mode or single-ended quantity of a loop's breaks.
@@ -83,6 +87,24 @@ def differential_gain(dm_run, cm_run):
     if np.any(np.abs(determinant) <= 1e-9 * scale) or not np.all(np.isfinite(determinant)):
         raise ValueError("the dm and cm runs do not give two independent gate states")
     return (output_dm * other_cm - other_output * gate_cm) / determinant
+
+
+def open_loop_gain(dm_run, cm_run, current_run):
+    """Differential gain from the gates, checked against the gain of the current-injection run.
+
+    Through the loop T = A F / (Y + A y), so a gain that leaves the one that the
+    return ratio was fitted with reads the amplifier wrong.
+    """
+    gain = differential_gain(dm_run, cm_run)
+    gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
+    closed = mode_parts(current_run, "v(voutp)", "v(voutn)")[0] / mode_parts(current_run, *gates)[0]
+    apart = 20 * np.log10(np.abs(gain[0]) / np.abs(closed[0]))
+    if not abs(apart) <= GAIN_AGREEMENT_DB:
+        raise ValueError(
+            f"the gain from the gates is {apart:+.3g} dB from that of the current run at the lowest frequency, "
+            f"beyond {GAIN_AGREEMENT_DB:g} dB"
+        )
+    return gain
 
 
 def feedback_factor(ratio, voltage_run, current_run):
@@ -165,7 +187,7 @@ def figures(folder, mode):
         main = return_ratio("dm", runs["dm", "v"], runs["dm", "i"])
         betas[label] = feedback_factor(main, runs["dm", "v"], runs["dm", "i"])
         margins[label] = measure.phase_margin(freq, main)[1]
-        gains[label] = measure.gain_db(freq, differential_gain(runs["dm", "v"], runs["cm", "v"]))
+        gains[label] = measure.gain_db(freq, open_loop_gain(runs["dm", "v"], runs["cm", "v"], runs["dm", "i"]))
         common = return_ratio("cm", runs["cm", "v"], runs["cm", "i"])
         # a positive common-mode loop has a negative return ratio
         cm_gains[label] = -measure.low_frequency_gain(freq, common)

@@ -147,6 +147,23 @@ def test_gain_of_the_coupled_gates(coupled):
     assert measure.gain_db(freq, gain) == pytest.approx(20 * np.log10(ideal), abs=0.05)
 
 
+def test_open_loop_gain_agrees_with_the_current_run(coupled):
+    freq = coupled["dm_v"]["frequency"]
+    gain = loop.open_loop_gain(coupled["dm_v"], coupled["cm_v"], coupled["dm_i"])
+    assert measure.gain_db(freq, gain) == pytest.approx(measure.gain_db(freq, loop.differential_gain(coupled["dm_v"], coupled["cm_v"])))
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_open_loop_gain_off_by_a_factor_of_two_fails(coupled, scale):
+    voltage = dict(coupled["dm_v"])
+    common = dict(coupled["cm_v"])
+    for run in (voltage, common):
+        for output in ("v(voutp)", "v(voutn)"):
+            run[output] = scale * run[output]
+    with pytest.raises(ValueError, match="current run"):
+        loop.open_loop_gain(voltage, common, coupled["dm_i"])
+
+
 def common_mode_runs(differential, common, mix):
     """Two voltage runs of an amplifier whose gate common mode adds common times itself to the differential output."""
     runs = []
