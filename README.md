@@ -146,3 +146,5 @@ The settle testbench was the largest cost before this run. It ran at reltol 1e-4
 | `doc/crossed_corners_lvt.md` | The start-up testbench at three cold crossed corners and the settle testbench at fs_cold_lv, run again after the refresh gates got LVT nfets |
 | `doc/noise_breakdown.md` | The noise estimate by device group |
 | `doc/ota_schematic.png`, `doc/ota_layout.png` | The OTA schematic and its layout |
+
+The three crossed-corner documents were made on the earlier layout of the OTA, before its halves were mirrored, and the noise breakdown (on the schematics) with the earlier reading of the feedback factor. None of their runs has been repeated since.
