@@ -67,8 +67,16 @@ def return_ratio(loop, voltage_run, current_run):
     return measure.loop_gain_middlebrook(tv, ti)
 
 
+GATES = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
+
+
 def mode_parts(run, p, n):
     return run[p] - run[n], (run[p] + run[n]) / 2
+
+
+def gate_gain(run):
+    """Differential output over differential gate voltage of one injection run."""
+    return mode_parts(run, "v(voutp)", "v(voutn)")[0] / mode_parts(run, *GATES)[0]
 
 
 def differential_gain(dm_run, cm_run):
@@ -77,9 +85,8 @@ def differential_gain(dm_run, cm_run):
     Both voltage-injection runs leave some common mode at the gates, so the two
     are solved together at each frequency for the differential part alone.
     """
-    gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
-    gate_dm, gate_cm = mode_parts(dm_run, *gates)
-    other_dm, other_cm = mode_parts(cm_run, *gates)
+    gate_dm, gate_cm = mode_parts(dm_run, *GATES)
+    other_dm, other_cm = mode_parts(cm_run, *GATES)
     output_dm = mode_parts(dm_run, "v(voutp)", "v(voutn)")[0]
     other_output = mode_parts(cm_run, "v(voutp)", "v(voutn)")[0]
     determinant = gate_dm * other_cm - other_dm * gate_cm
@@ -96,8 +103,7 @@ def open_loop_gain(dm_run, cm_run, current_run):
     return ratio was fitted with reads the amplifier wrong.
     """
     gain = differential_gain(dm_run, cm_run)
-    gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
-    closed = mode_parts(current_run, "v(voutp)", "v(voutn)")[0] / mode_parts(current_run, *gates)[0]
+    closed = gate_gain(current_run)
     apart = 20 * np.log10(np.abs(gain[0]) / np.abs(closed[0]))
     if not abs(apart) <= GAIN_AGREEMENT_DB:
         raise ValueError(
@@ -121,12 +127,10 @@ def feedback_factor(ratio, voltage_run, current_run):
     network is capacitive every coefficient is constant, so a fit gives both.
     """
     freq = voltage_run["frequency"]
-    gates = [f"v({b.gate})" for b in frozen.DIFFERENTIAL]
     senses = [f"v({b.sense})" for b in frozen.DIFFERENTIAL]
-    outputs = mode_parts(voltage_run, "v(voutp)", "v(voutn)")[0]
-    gain_v = outputs / mode_parts(voltage_run, *gates)[0]
-    sense_v = mode_parts(voltage_run, *senses)[0] / outputs
-    gain_i = mode_parts(current_run, "v(voutp)", "v(voutn)")[0] / mode_parts(current_run, *gates)[0]
+    gain_v = gate_gain(voltage_run)
+    sense_v = mode_parts(voltage_run, *senses)[0] / mode_parts(voltage_run, "v(voutp)", "v(voutn)")[0]
+    gain_i = gate_gain(current_run)
 
     band = freq <= freq[0] * FIT_SPAN
     if band.sum() < FIT_POINTS:

@@ -56,6 +56,15 @@ def _label_values(name, results):
     return values
 
 
+def _paired(measured, ideal):
+    measured = _label_values("measured", measured)
+    ideal = _label_values("ideal", ideal)
+    if measured.keys() != ideal.keys():
+        extra = sorted(map(str, measured.keys() ^ ideal.keys()))
+        raise ValueError(f"measured and ideal labels differ ({', '.join(extra)})")
+    return measured, ideal
+
+
 def sample(t, v, at):
     """Value of v at the times in at, linearly interpolated."""
     t = _axis("time axis", t)
@@ -131,11 +140,7 @@ def worst(results, larger_is_worse=True):
 
 def max_error(measured, ideal):
     """Label and absolute error of the result farthest from its ideal value."""
-    measured = _label_values("measured", measured)
-    ideal = _label_values("ideal", ideal)
-    if measured.keys() != ideal.keys():
-        extra = sorted(map(str, measured.keys() ^ ideal.keys()))
-        raise ValueError(f"measured and ideal labels differ ({', '.join(extra)})")
+    measured, ideal = _paired(measured, ideal)
 
     errors = {label: abs(measured[label] - ideal[label]) for label in measured}
     label = max(errors, key=errors.get)
@@ -148,11 +153,7 @@ def line_fit(measured, ideal):
     The line is measured = (1 + gain error) * ideal + offset, so the offset is in the
     units of measured and the gain error is a fraction.
     """
-    measured = _label_values("measured", measured)
-    ideal = _label_values("ideal", ideal)
-    if measured.keys() != ideal.keys():
-        extra = sorted(map(str, measured.keys() ^ ideal.keys()))
-        raise ValueError(f"measured and ideal labels differ ({', '.join(extra)})")
+    measured, ideal = _paired(measured, ideal)
     if len(measured) < 3:
         raise ValueError(f"a line needs at least three points, got {len(measured)}")
 

@@ -15,7 +15,7 @@ import numpy as np
 from tenpull import loop, measure, post, raw
 
 GAIN = 4.0
-CF_OVER_CS = 0.25
+CF_OVER_CS = loop.CF_UNITS / loop.CS_UNITS
 
 
 def figures(folder):
@@ -24,8 +24,6 @@ def figures(folder):
     voltage = raw.load(folder / "noise_dm_v.raw", loop.probes("dm"))
     current = raw.load(folder / "noise_dm_i.raw", loop.probes("dm"))
     beta = loop.feedback_factor(loop.return_ratio("dm", voltage, current), voltage, current)
-    if not 0 < beta < 1:
-        raise ValueError(f"feedback factor {beta:.4g} is out of range")
     hold_rms = measure.noise_rms(hold["frequency"], np.abs(hold["onoise_spectrum"])) / GAIN
     track_rms = measure.noise_rms(track["frequency"], np.abs(track["onoise_spectrum"])) * CF_OVER_CS / beta
     print(f"* feedback factor {beta:.4f}")
