@@ -14,15 +14,16 @@ module stage_ctrl (
     localparam int PRESET_CYCLES = 4;
     localparam int READY_CYCLES = 40;
 
-    // reset released on the clock, asserted at once
-    logic [1:0] reset_sync;
+    // reset asserted at once and released on the third rise, by which time the
+    // mode pin has passed its synchroniser and is applied with the release
+    logic [2:0] reset_sync;
     logic       reset_n;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) reset_sync <= 2'b00;
-        else reset_sync <= {reset_sync[0], 1'b1};
+        if (!rst_n) reset_sync <= '0;
+        else reset_sync <= {reset_sync[1:0], 1'b1};
 
-    assign reset_n = reset_sync[1];
+    assign reset_n = reset_sync[2];
 
     // mode pin synchroniser; a new level is applied at a clock rise, between
     // conversions, once it has been seen on two successive rises, so a pulse
@@ -30,15 +31,15 @@ module stage_ctrl (
     logic [2:0] mode_sync;
     logic       change;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) mode_sync <= 3'b000;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) mode_sync <= '0;
         else mode_sync <= {mode_sync[1:0], mode};
 
     assign change = mode_sync[2] == mode_sync[1] && mode_sync[2] != img;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) img <= 1'b0;
-        else if (change) img <= mode_sync[2];
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) img <= 1'b0;
+        else if (!reset_n || change) img <= mode_sync[1];
 
     // cycles since reset or the last applied change
     logic [5:0] count;
@@ -58,8 +59,20 @@ module stage_ctrl (
         if (!reset_n) settled <= 1'b0;
         else settled <= !change && count >= READY_CYCLES - 1;
 
+    // a pin away from the applied mode may have changed the clock under a
+    // conversion, even between two rises, so it sets this flag at once and the
+    // flag clears only after a whole conversion has run with the pin back
+    logic       differ;
+    logic [1:0] unsettled;
+
+    assign differ = mode != img;
+
+    always_ff @(posedge clk or posedge differ)
+        if (differ) unsettled <= 2'b11;
+        else unsettled <= {unsettled[0], 1'b0};
+
     // ready drops as soon as the pin leaves the applied mode
-    assign ready = settled && mode == img;
+    assign ready = settled && !differ && !unsettled[1];
 
     // stage code from the cdac latch, which holds it through the hold phase
     always_ff @(posedge clk or negedge reset_n)

@@ -90,3 +90,9 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 **The feedback factor read above its bound.** The loop testbench took the feedback factor as the return ratio at 10 kHz over the gain from the gates to the outputs, and read 0.157 at tt in imaging mode against the 0.125 that CF over the summing node allows. The extracted OTA couples each output onto both input gates (for example 1.29 fF from outp and 1.13 fF from outn onto inp), and its stage 1 outputs and cascode nodes onto the gates and the PMOS input gates. These paths lie on the gate side of the break, so no break opens them. Their net is a fixed coupling of -0.09 to +0.06 fF a side at tt, ss_cold and ff_hot, and times a gain of 4,000 to 12,000 at 10 kHz it reaches 1 pF, against about 2.3 pF on the summing node. With the direct output couplings removed from a copy of the extraction the same reading fell to 0.073, and with every coupling onto the gates removed it came within 6% of the feedback factor. The feedback factor is now fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, and reads 0.108 to 0.111 at those corners. The DC gain is the differential gain from the gates at 10 kHz, with the common mode at the gates solved out by the common-mode run. The noise estimate refers the track-phase noise through the same feedback factor, so it rose with the fix, from 283 to 315 uV at tt in imaging mode and from 341 to 345 uV at ff_hot.
 
 **The settle testbench read the settling tail between coarse time points.** With a maximum step of per/100 through the whole run (1 ns in imaging mode, 4 ns in monitor mode), the ringing after a full-scale step was integrated and read on points that far apart. At tt the monitor-mode falling step overshot its final value by 1.44 mV where a run at per/400 gave 1.12 mV, and settle_ns read 22.51 and 66.15 ns (imaging, monitor) against 22.30 and 64.23 ns at per/400. The stimulus of the settle testbench now sets a breakpoint every per/100 through each timed hold, and ngspice takes about three shorter steps after each, while the rest of the run has a maximum step of per/25. This gives 22.29 and 64.35 ns at tt and 25.87 and 74.57 ns at ss_cold (per/400: 25.88 and 74.43 ns), and 66.18 ns at ss_hot in monitor mode, where per/100 throughout had read 71.51 ns and per/400 reads 66.16 ns, with 14 to 25% fewer iterations than per/100 throughout (`signoff sim signoff/tenpull.toml settle`, extracted OTA, outside CI).
+
+## Logic
+
+**stage_ctrl came out of reset in monitor mode whatever the pin said.** The applied mode was reset to monitor, so after a reset released in imaging mode the stage ran its first conversions at a quarter of its current and then applied a mode change of its own, four rises after the release took effect. The logic testbench found the applied mode at 0 while the pin had stood at 1 for four rises. In a transistor run this puts the 4:1 bias step of a mode change into every imaging start-up, and it stretched the preset to eight cycles after the release and the wait for ready to 44. The release now takes three rises, and while it passes its synchroniser the applied mode is loaded from the synchronised pin, so the preset and ready count start from the release with the pin's mode applied. The applied mode and the pin synchroniser are reset by rst_n itself. Apart from the synchroniser's first stage, each of them is loaded with its own reset value on the first rise after rst_n rises, so the asynchronous release cannot leave the applied mode metastable.
+
+**ready came back while a conversion of the wrong mode was still held.** ready was forced low only while the MODE pin differed from the applied mode. An excursion to imaging mode that is shorter than the synchroniser's two rises is never applied, but the clock follows the pin and shortens the hold phase it spans. That conversion, held 50 ns with monitor-mode currents, reached the next stage after the pin had returned, and ready was already high again. The logic testbench read -0.4402 V against -0.4500 V, and 0.9273 V against 0.9500 V at full scale, behind a high ready. A pin that leaves the applied mode now also sets a flag at once, asynchronously, and the flag clears only on the second rise after the pin is back, so ready stays low until a whole conversion has run with the pin at the applied mode.
