@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlist stimulus layout stage test sim signoff crossed noise-breakdown cost clean
+.PHONY: all setup netlist stimulus layout stage test sim signoff crossed noise-breakdown cost logic clean
 
 all: netlist stimulus layout
 
@@ -63,6 +63,10 @@ stage: setup all
 
 sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# stage_ctrl testbench around the model and its reset test, in Icarus
+logic:
+	$(PYTHON) -m tenpull.logic
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,0 +1,6 @@
+module broken_tb;
+    initial begin
+        $display("failures = 0")
+        $finish;
+    end
+endmodule
