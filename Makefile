@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlist stimulus layout stage test sim signoff crossed noise-breakdown cost clean
+.PHONY: all setup netlist stimulus layout stage test sim signoff flow crossed noise-breakdown cost clean
 
 all: netlist stimulus layout
 
@@ -80,6 +80,10 @@ test: setup all
 		echo "signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
+
+# stage_ctrl through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # crossed corners outside the lock, recorded in doc/crossed_corners.md
 crossed: setup all

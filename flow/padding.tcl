@@ -1,0 +1,3 @@
+# a tie cell beside some cells breaks npc.2 in the layout, so it keeps a
+# site free on each side through every legalisation
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

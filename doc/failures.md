@@ -90,3 +90,13 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 **The feedback factor read above its bound.** The loop testbench took the feedback factor as the return ratio at 10 kHz over the gain from the gates to the outputs, and read 0.157 at tt in imaging mode against the 0.125 that CF over the summing node allows. The extracted OTA couples each output onto both input gates (for example 1.29 fF from outp and 1.13 fF from outn onto inp), and its stage 1 outputs and cascode nodes onto the gates and the PMOS input gates. These paths lie on the gate side of the break, so no break opens them. Their net is a fixed coupling of -0.09 to +0.06 fF a side at tt, ss_cold and ff_hot, and times a gain of 4,000 to 12,000 at 10 kHz it reaches 1 pF, against about 2.3 pF on the summing node. With the direct output couplings removed from a copy of the extraction the same reading fell to 0.073, and with every coupling onto the gates removed it came within 6% of the feedback factor. The feedback factor is now fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, and reads 0.108 to 0.111 at those corners. The DC gain is the differential gain from the gates at 10 kHz, with the common mode at the gates solved out by the common-mode run. The noise estimate refers the track-phase noise through the same feedback factor, so it rose with the fix, from 283 to 315 uV at tt in imaging mode and from 341 to 345 uV at ff_hot.
 
 **The settle testbench read the settling tail between coarse time points.** With a maximum step of per/100 through the whole run (1 ns in imaging mode, 4 ns in monitor mode), the ringing after a full-scale step was integrated and read on points that far apart. At tt the monitor-mode falling step overshot its final value by 1.44 mV where a run at per/400 gave 1.12 mV, and settle_ns read 22.51 and 66.15 ns (imaging, monitor) against 22.30 and 64.23 ns at per/400. The stimulus of the settle testbench now sets a breakpoint every per/100 through each timed hold, and ngspice takes about three shorter steps after each, while the rest of the run has a maximum step of per/25. This gives 22.29 and 64.35 ns at tt and 25.87 and 74.57 ns at ss_cold (per/400: 25.88 and 74.43 ns), and 66.18 ns at ss_hot in monitor mode, where per/100 throughout had read 71.51 ns and per/400 reads 66.16 ns, with 14 to 25% fewer iterations than per/100 throughout (`signoff sim signoff/tenpull.toml settle`, extracted OTA, outside CI).
+
+## Logic flow
+
+**The bound from mode to ready read 40 ns negative.** The first constraints gave every path from the mode and rst_n pins a maximum delay of 10 ns. A maximum delay to an output port counts that port's output delay, so the path from mode through the compare gates to ready had 10 ns less the 50 ns output budget, and the synthesised netlist showed -40.8 ns of slack at the slow corner. The bound from mode to ready is now 60 ns, which leaves the intended 10 ns between the two pins.
+
+**The asynchronous pins left an endpoint unconstrained.** With only a maximum delay and no input delay, check_setup reported mode and rst_n without an input delay and the first stage of the mode synchroniser as an unconstrained endpoint. Both pins now have an input delay of zero against the clock, which gives their paths a startpoint, and the maximum delay and the hold false path still decide how they are timed.
+
+**The slow corner was the hot view.** The flow first repaired and timed at ss 100 C 1.6 V. On the routed design the cold view at the same supply gave 8.21 ns of worst setup slack against 8.42 ns, because at 1.6 V the cells are slower cold. The slow corner is now ss -40 C 1.6 V.
+
+**A design with no timed path read as a large slack.** OpenSTA gives a worst slack of about 1e39 ns where it finds no path, which would pass any minimum. The report reader now fails on a slack of 1e6 ns or more, as it does on a missing count or report.
