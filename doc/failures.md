@@ -96,3 +96,13 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 **stage_ctrl came out of reset in monitor mode whatever the pin said.** The applied mode was reset to monitor, so after a reset released in imaging mode the stage ran its first conversions at a quarter of its current and then applied a mode change of its own, four rises after the release took effect. The logic testbench found the applied mode at 0 while the pin had stood at 1 for four rises. In a transistor run this puts the 4:1 bias step of a mode change into every imaging start-up, and it stretched the preset to eight cycles after the release and the wait for ready to 44. The release now takes three rises, and while it passes its synchroniser the applied mode is loaded from the synchronised pin, so the preset and ready count start from the release with the pin's mode applied. The applied mode and the pin synchroniser are reset by rst_n itself. Apart from the synchroniser's first stage, each of them is loaded with its own reset value on the first rise after rst_n rises, so the asynchronous release cannot leave the applied mode metastable.
 
 **ready came back while a conversion of the wrong mode was still held.** ready was forced low only while the MODE pin differed from the applied mode. An excursion to imaging mode that is shorter than the synchroniser's two rises is never applied, but the clock follows the pin and shortens the hold phase it spans. That conversion, held 50 ns with monitor-mode currents, reached the next stage after the pin had returned, and ready was already high again. The logic testbench read -0.4402 V against -0.4500 V, and 0.9273 V against 0.9500 V at full scale, behind a high ready. A pin that leaves the applied mode now also sets a flag at once, asynchronously, and the flag clears only on the second rise after the pin is back, so ready stays low until a whole conversion has run with the pin at the applied mode.
+
+## Logic flow
+
+**The bound from mode to ready read 40 ns negative.** The first constraints gave every path from the mode and rst_n pins a maximum delay of 10 ns. A maximum delay to an output port counts that port's output delay, so the path from mode through the compare gates to ready had 10 ns less the 50 ns output budget, and the synthesised netlist showed -40.8 ns of slack at the slow corner. The bound from mode to ready is now 60 ns, which leaves the intended 10 ns between the two pins.
+
+**The asynchronous pins left an endpoint unconstrained.** With only a maximum delay and no input delay, check_setup reported mode and rst_n without an input delay and the first stage of the mode synchroniser as an unconstrained endpoint. Both pins now have an input delay of zero against the clock, which gives their paths a startpoint, and the maximum delay and the hold false path still decide how they are timed.
+
+**The slow corner was the hot view.** The flow first repaired and timed at ss 100 C 1.6 V. On the routed design the cold view at the same supply gave 8.21 ns of worst setup slack against 8.42 ns, because at 1.6 V the cells are slower cold. The slow corner is now ss -40 C 1.6 V.
+
+**A design with no timed path read as a large slack.** OpenSTA gives a worst slack of about 1e39 ns where it finds no path, which would pass any minimum. The report reader now fails on a slack of 1e6 ns or more, as it does on a missing count or report.
