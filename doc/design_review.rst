@@ -42,10 +42,14 @@ none, and the testbench, row or test that covers it.
        residue is still being held, a 1 V step of the target residue.
      - high
      - The code may change only within 0.5 ns after the clock falls. The
-       CDAC latches it as phi2 rises and holds it until phi2 falls.
+       CDAC latches it as phi2 rises and holds it until phi2 falls, and
+       stage_ctrl registers the latched code at the clock rise, before the
+       latch opens.
      - Transfer testbench, which drives the complement code from each clock
        rise to 0.5 ns after the next fall, and reads the residue as the
        next stage holds it. Test test_code_is_valid_only_in_its_window.
+       Row logic_bench, whose testbench drives the complement code the same
+       way and checks the code of all seven levels.
    * - R4
      - With only the outputs shorted in phi1, stage 1 runs open loop on its
        offset and stage 2 drives about 1 mA through the short.
@@ -107,8 +111,10 @@ none, and the testbench, row or test that covers it.
      - stage_ctrl presets the level shifts for four cycles after each mode
        change and holds ready low for 40. A modeswitch testbench changes the
        mode both ways.
-     - Not built yet: stage_ctrl and the modeswitch testbench stand in the
-       pending list.
+     - Row logic_bench (the logic testbench around the real-number model
+       checks the four cycles of preset and the 40 of ready after reset and
+       after each applied change). The modeswitch testbench on transistors
+       is not built yet and stands in the pending list.
    * - R11
      - Every testbench starting discharged and running 40 cycles first made
        about 7,900 simulated cycles for CI, near 40 minutes on 8 cores.
@@ -134,11 +140,17 @@ none, and the testbench, row or test that covers it.
        once, ready stays high for a cycle while the amplifier still has a
        quarter of its current, and wrong residues are accepted.
      - high
-     - ready is to be forced low while the MODE pin differs from the applied
-       mode, and the modeswitch testbench is to change the clock with MODE
-       and fail on any wrong residue while ready is high.
-     - Not built yet: stage_ctrl and modeswitch stand in the pending list
-       with this rule.
+     - ready is forced low while the MODE pin differs from the applied
+       mode, and stays low until a whole conversion has run with the pin
+       back, because a short excursion that is never applied still changes
+       the clock under one hold (design failures, logic). The modeswitch
+       testbench is to change the clock with MODE and fail on any wrong
+       residue while ready is high.
+     - Row logic_bench (the logic testbench around the real-number model
+       checks the held residue whenever ready is high, through changes
+       both ways, one in mid-conversion and one toggled back before it is
+       applied). The modeswitch testbench on transistors is not built yet
+       and stands in the pending list.
    * - S3
      - The next-stage capacitor keeps the previous residue. A measured step
        that follows a conversion of the same sign was thought to start partly
