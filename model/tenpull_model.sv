@@ -19,16 +19,23 @@ module tenpull_model (
     localparam real PI = 3.14159265358979;
     localparam int IMAGING = 1;
     localparam int MONITOR = 0;
-    localparam int NAMES = 8;
+    localparam int NAMES = 9;
 
-    // the feedback network bounds beta from above, CF / (CF + CS + CDAC)
+    // physical ranges, the same as those of the parameter bench
     localparam real BETA_BOUND = 0.125;
+    localparam real GAIN_BOUND = 1.0e6;
+    localparam real GBW_BOUND = 3.0e10;
+    localparam real SLEW_BOUND = 1.0e10;
+    localparam real SWING_BOUND = 1.9;
+    localparam real DELAY_BOUND = 50.0e-9;
 
-    // per mode: a0 in V/V, gbw in Hz, slew in V/s, offset and ripple in V at the
-    // output, memory in V/V, delay in s from a clock edge to the phi2 edge
+    // per mode: a0 in V/V, gbw in Hz, coupling as a fraction of CF, slew in V/s,
+    // offset and ripple in V at the output, memory in V/V, delay in s from a
+    // clock edge to the phi2 edge
     real a0[2];
     real gbw[2];
     real beta[2];
+    real coupling[2];
     real slew[2];
     real offset[2];
     real ripple[2];
@@ -52,6 +59,7 @@ module tenpull_model (
         if (name == "a0") a0[index] = value;
         else if (name == "gbw") gbw[index] = value;
         else if (name == "beta") beta[index] = value;
+        else if (name == "coupling") coupling[index] = value;
         else if (name == "slew") slew[index] = value;
         else if (name == "offset") offset[index] = value;
         else if (name == "ripple") ripple[index] = value;
@@ -62,14 +70,15 @@ module tenpull_model (
     endfunction
 
     function automatic bit physical(input int m);
-        return a0[m] > 1.0 && a0[m] < 1.0e6
-            && gbw[m] > 1.0e6 && gbw[m] < 1.0e11
+        return a0[m] > 1.0 && a0[m] <= GAIN_BOUND
+            && gbw[m] > 0.0 && gbw[m] <= GBW_BOUND
             && beta[m] > 0.0 && beta[m] <= BETA_BOUND
-            && slew[m] > 1.0e6 && slew[m] < 1.0e12
-            && offset[m] > -0.1 && offset[m] < 0.1
-            && ripple[m] > -0.1 && ripple[m] < 0.1
-            && memory[m] > -0.1 && memory[m] < 0.1
-            && delay[m] >= 0.0 && delay[m] < 10.0e-9;
+            && coupling[m] > -1.0 && coupling[m] < 1.0
+            && slew[m] > 0.0 && slew[m] <= SLEW_BOUND
+            && offset[m] > -SWING_BOUND && offset[m] < SWING_BOUND
+            && ripple[m] > -SWING_BOUND && ripple[m] < SWING_BOUND
+            && memory[m] > -1.0 && memory[m] < 1.0
+            && delay[m] > 0.0 && delay[m] < DELAY_BOUND;
     endfunction
 
     initial begin
@@ -89,7 +98,7 @@ module tenpull_model (
         if (file == 0) $fatal(1, "model: cannot open parameter file %s", path);
         // a value the file leaves out stays outside every physical range
         foreach (a0[m]) begin
-            a0[m] = -1.0e30; gbw[m] = -1.0e30; beta[m] = -1.0e30; slew[m] = -1.0e30;
+            a0[m] = -1.0e30; gbw[m] = -1.0e30; beta[m] = -1.0e30; coupling[m] = -1.0e30; slew[m] = -1.0e30;
             offset[m] = -1.0e30; ripple[m] = -1.0e30; memory[m] = -1.0e30; delay[m] = -1.0e30;
         end
         found = 0;
@@ -145,7 +154,8 @@ module tenpull_model (
     end
 
     // hold ends: the next stage keeps the value reached, and the residue memory
-    // and the refresh ripple add to it
+    // and the refresh ripple add to it. the amplifier's own coupling from its
+    // outputs onto its input gates adds to CF, so it scales the whole residue
     always @(posedge clk) begin
         real target;
         real duration;
@@ -154,7 +164,7 @@ module tenpull_model (
                 held = 0.0;
             end else begin
                 target = (4.0 * sampled_vin - (level(latched) - 3) * sampled_vref + offset[active])
-                    / (1.0 + 1.0 / (a0[active] * beta[active]));
+                    / ((1.0 + coupling[active]) * (1.0 + 1.0 / (a0[active] * beta[active])));
                 duration = $realtime * 1.0e-9 - hold_start - delay[active];
                 held = settled(target, duration, active) + ripple[active] + memory[active] * held;
             end

@@ -114,7 +114,12 @@ def open_loop_gain(dm_run, cm_run, current_run):
 
 
 def feedback_factor(ratio, voltage_run, current_run):
-    """Differential feedback factor of the network around the amplifier, gate loading included.
+    """Differential feedback factor of the network around the amplifier, gate loading included."""
+    return feedback_fit(ratio, voltage_run, current_run)[0]
+
+
+def feedback_fit(ratio, voltage_run, current_run):
+    """Feedback factor and the amplifier's own output-to-gate coupling relative to the feedback path.
 
     A coupling y from the outputs onto the gates inside the amplifier lies on
     the gate side of the break. With F the admittance of CF and Y the whole
@@ -154,7 +159,7 @@ def feedback_factor(ratio, voltage_run, current_run):
     beta = float(np.abs((1 + coupling) / slope))
     if not 0 < beta <= BETA_LIMIT:
         raise ValueError(f"feedback factor {beta:.4g} lies outside (0, {BETA_LIMIT:.4g}], the bound of CF over the summing node")
-    return beta
+    return beta, float(np.real(coupling))
 
 
 def probes(loop):
