@@ -1,6 +1,3 @@
-// drives the model through a list of conversions, one "vin code" line each,
-// and prints the residue that each hold leaves as "held INDEX VALUE"
-
 `timescale 1ns / 1ps
 
 module conversion_bench;
@@ -57,7 +54,7 @@ module conversion_bench;
         index = 0;
         #(period / 2);
 
-        // each cycle samples while the clock is high and holds while it is low
+        // one "vin code" line a conversion, sampled while the clock is high
         while (!$feof(file)) begin
             count = $fscanf(file, "%f %d\n", vin, code);
             if (count != 2) begin
@@ -73,6 +70,8 @@ module conversion_bench;
             thermometer = ~lines(code);
             clk = 1;
             #(period / 4);
+
+            // the residue of the previous hold, read as the next stage holds it
             if (index > 0) $display("held %0d %.9e", index - 1, voutp - voutn);
             #(period / 4);
             clk = 0;

@@ -90,3 +90,7 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 **The feedback factor read above its bound.** The loop testbench took the feedback factor as the return ratio at 10 kHz over the gain from the gates to the outputs, and read 0.157 at tt in imaging mode against the 0.125 that CF over the summing node allows. The extracted OTA couples each output onto both input gates (for example 1.29 fF from outp and 1.13 fF from outn onto inp), and its stage 1 outputs and cascode nodes onto the gates and the PMOS input gates. These paths lie on the gate side of the break, so no break opens them. Their net is a fixed coupling of -0.09 to +0.06 fF a side at tt, ss_cold and ff_hot, and times a gain of 4,000 to 12,000 at 10 kHz it reaches 1 pF, against about 2.3 pF on the summing node. With the direct output couplings removed from a copy of the extraction the same reading fell to 0.073, and with every coupling onto the gates removed it came within 6% of the feedback factor. The feedback factor is now fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, and reads 0.108 to 0.111 at those corners. The DC gain is the differential gain from the gates at 10 kHz, with the common mode at the gates solved out by the common-mode run. The noise estimate refers the track-phase noise through the same feedback factor, so it rose with the fix, from 283 to 315 uV at tt in imaging mode and from 341 to 345 uV at ff_hot.
 
 **The settle testbench read the settling tail between coarse time points.** With a maximum step of per/100 through the whole run (1 ns in imaging mode, 4 ns in monitor mode), the ringing after a full-scale step was integrated and read on points that far apart. At tt the monitor-mode falling step overshot its final value by 1.44 mV where a run at per/400 gave 1.12 mV, and settle_ns read 22.51 and 66.15 ns (imaging, monitor) against 22.30 and 64.23 ns at per/400. The stimulus of the settle testbench now sets a breakpoint every per/100 through each timed hold, and ngspice takes about three shorter steps after each, while the rest of the run has a maximum step of per/25. This gives 22.29 and 64.35 ns at tt and 25.87 and 74.57 ns at ss_cold (per/400: 25.88 and 74.43 ns), and 66.18 ns at ss_hot in monitor mode, where per/100 throughout had read 71.51 ns and per/400 reads 66.16 ns, with 14 to 25% fewer iterations than per/100 throughout (`signoff sim signoff/tenpull.toml settle`, extracted OTA, outside CI).
+
+**The transfer testbench's gain error is partly the next stage's.** The transfer testbench reads each residue as the next stage holds it, and at tt in imaging mode its line gives a gain error of +0.08%, where the loop testbench's gain of 80.1 dB and feedback factor of 0.105 at zero residue predict -0.12%. In the model bench's own transfer run at tt the stage output, read where the next stage's bottom plates start to open, lies on a slope of 0.99886 against the 0.99883 that the loop figures give, while the next stage holds each residue 1.2 mV (at 0.5 V) to 1.3 mV (at 1 V) farther from zero than that output. The added part is odd in the residue and nearly the same at both sizes, so it comes from the next stage's own sampling and not from the stage. The model is therefore compared with the stage output at the end of the hold, where it agrees within 0.43 mV. Against the residues that the next stage holds it differs by up to 1.67 mV (`signoff sim signoff/tenpull.toml model --corner tt`, extracted OTA, outside CI).
+
+**The model bench first read the output kick as slew.** The largest slope of the output over half a nanosecond of a full-scale hold gave 0.375 V/ns in monitor mode against 0.309 V/ns in imaging mode, because as phi2 rises the output first kicks against the step, by about 0.38 V (imaging) and 0.26 V (monitor), faster than it then rises. The slope is now taken in the direction of the step only, and reads 0.31 V/ns (imaging) and 0.09 V/ns (monitor) at tt. With the loop's time constants of 4.1 and 13.7 ns these rates are about what a linear step of the size seen gives, so the model does not slew in a full-scale step at tt.
