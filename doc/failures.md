@@ -93,4 +93,4 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 
 **The transfer testbench's gain error is partly the next stage's.** The transfer testbench reads each residue as the next stage holds it, and at tt in imaging mode its line gives a gain error of +0.08%, where the loop testbench's gain of 80.1 dB and feedback factor of 0.105 at zero residue predict -0.12%. In the model bench's own transfer run at tt the stage output, read where the next stage's bottom plates start to open, lies on a slope of 0.99886 against the 0.99883 that the loop figures give, while the next stage holds each residue 1.2 mV (at 0.5 V) to 1.3 mV (at 1 V) farther from zero than that output. The added part is odd in the residue and nearly the same at both sizes, so it comes from the next stage's own sampling and not from the stage. The model is therefore compared with the stage output at the end of the hold, where it agrees within 0.43 mV. Against the residues that the next stage holds it differs by up to 1.67 mV (`signoff sim signoff/tenpull.toml model --corner tt`, extracted OTA, outside CI).
 
-**The model bench first read the output kick as slew.** The largest slope of the output over half a nanosecond of a full-scale hold gave 0.375 V/ns in monitor mode against 0.309 V/ns in imaging mode, because as phi2 rises the output first kicks against the step, by about 0.38 V (imaging) and 0.26 V (monitor), faster than it then rises. The slope is now taken in the direction of the step only, and reads 0.31 V/ns (imaging) and 0.09 V/ns (monitor) at tt. With the loop's time constants of 4.1 and 13.7 ns these rates are about what a linear step of the size seen gives, so the model does not slew in a full-scale step at tt.
+**The model bench first read the output kick as slew.** The largest slope of the output over half a nanosecond of a full-scale hold gave 0.375 V/ns in monitor mode against 0.309 V/ns in imaging mode, because as phi2 rises the output first kicks against the step, by about 0.38 V (imaging) and 0.26 V (monitor), faster than it then rises. The slope is now taken in the direction of the step only, and reads 0.31 V/ns (imaging) and 0.09 V/ns (monitor) at tt. With the loop's time constants of 4.1 and 13.7 ns these rates are about what a linear step of the size seen gives, so the model does not slew in a full-scale step at tt (`signoff sim signoff/tenpull.toml model --corner tt`, extracted OTA, outside CI).
