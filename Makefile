@@ -6,6 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup netlist stimulus layout stage test sim signoff logic flow crossed noise-breakdown cost clean
 
