@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +43,7 @@ CLOSED_ABOVE = ("a0", "gbw", "beta", "slew")
 # the next stage's bottom plates start to open this long before the clock rises
 END_OF_HOLD = stimulus.NEXT_EARLY
 
+WORKERS = 3
 NGSPICE_TIMEOUT = 3600
 ICARUS_TIMEOUT = 300
 RUSAGE = {
@@ -265,8 +267,8 @@ def end_of_hold(run, data, cycles):
 OUTPUTS = ("v(voutp)", "v(voutn)")
 
 
-def step_parameters(folder, mode, env, linear):
-    """slew, offset, ripple, memory and delay from a transient of full-scale and zero conversions."""
+def step_run(folder, mode, env):
+    """A transient of zero and full-scale conversions, for slew, offset, ripple, memory and delay."""
     folder.mkdir(parents=True, exist_ok=True)
     timeline = schedule.cycles(steps())
     (folder / "steps_stimulus.sp").write_text("\n".join(steps_stimulus(timeline)) + "\n")
@@ -292,9 +294,8 @@ def step_parameters(folder, mode, env, linear):
         ".endc",
     ]
     usage = ngspice(deck(folder, "steps", mode, env, body))
-
     data = raw.load(folder / "steps.raw", ("time", "v(clk)", "v(xdut.xcore.phi2)") + OUTPUTS)
-    return step_figures(timeline, mode, data, float(env["SIGNOFF_VDD"]), linear), usage
+    return timeline, data, usage
 
 
 def step_figures(timeline, mode, data, vdd, linear):
@@ -453,14 +454,22 @@ def model_sfdr(folder, parameters_path, vref):
 def figures(folder, env):
     folder = Path(folder)
     vref = float(env["SIGNOFF_VREFP"]) - float(env["SIGNOFF_VREFN"])
+    # the five transistor runs are independent. this bench starts late in a sign-off,
+    # so they run a few at a time, longest first, to keep it from ending alone
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        steps = {name: pool.submit(step_run, folder / name, mode, env) for name, mode in reversed(MODES.items())}
+        loops = {name: pool.submit(loop_parameters, folder / name, mode, env) for name, mode in reversed(MODES.items())}
+        transfer = pool.submit(transfer_residues, folder / "transfer", env)
+
     parameters, usages = {}, {}
     for name, mode in MODES.items():
-        linear, usages[f"loop {name}"] = loop_parameters(folder / name, mode, env)
-        stepped, usages[f"steps {name}"] = step_parameters(folder / name, mode, env, linear)
+        linear, usages[f"loop {name}"] = loops[name].result()
+        timeline, data, usages[f"steps {name}"] = steps[name].result()
+        stepped = step_figures(timeline, mode, data, float(env["SIGNOFF_VDD"]), linear)
         parameters[name] = linear | stepped
         for key, value in parameters[name].items():
             check(name, key, value)
-    residues, nextstage, usages["transfer"] = transfer_residues(folder / "transfer", env)
+    residues, nextstage, usages["transfer"] = transfer.result()
 
     parameters_path = folder / "tenpull_model.params"
     write_parameters(parameters_path, parameters)
