@@ -486,14 +486,6 @@ def figures(folder, env):
         short = "img" if name == "imaging" else "mon"
         results |= {f"{key}_{short}": value for key, value in values.items()}
     results["cpu_s"] = sum(usage["cpu"] for usage in usages.values())
-
-    # the totals of its ngspice runs, written as one deck's rusage in the run log
-    # that the cost table reads
-    totals = []
-    for key, label in RUSAGE.items():
-        total = sum(usage[key] for usage in usages.values())
-        totals.append(f"{label} = {total:.3f}" if key in ("cpu", "wall") else f"{label} = {total:.0f}")
-    (folder / "run.log").write_text("\n".join(totals) + "\n")
     return results
 
 

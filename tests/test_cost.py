@@ -48,6 +48,17 @@ def test_fault_rerun_is_its_own_row(tmp_path):
     assert benches == {"transfer": 120.25, "transfer (faults/ota_output_bus)": 300.5}
 
 
+def test_command_bench_runs_one_folder_down(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    for part, case in (("imaging/loop.log", "short.log"), ("transfer/transfer.log", "long.log")):
+        (run / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / case, run / part)
+    (run / "command.log").write_text("agree_mv = 0.4\n")
+    runs = cost.find_runs(tmp_path)
+    assert sorted(r.name for r in runs) == ["tt, imaging loop", "tt, transfer"]
+    assert cost.table(runs) == [("model", 2, 420.75, 300.5, "tt, transfer", 21032, 57, 100003)]
+
+
 def test_log_without_rusage_fails(tmp_path, capsys):
     place(tmp_path, "settle", "tt_mode_1", "short.log")
     place(tmp_path, "startup", "tt_mode_1", "unfinished.log")

@@ -3,7 +3,8 @@
 
 Each deck ends with "rusage time totalcputime totiter traniter accept rejected",
 so every run.log under FOLDER/spec/BENCH/RUN holds the analysis CPU time, the
-wall time, the iterations and the time points of that run.
+wall time, the iterations and the time points of that run. A command bench
+keeps the log of each of its ngspice runs in a folder below its own.
 """
 
 import argparse
@@ -73,15 +74,19 @@ def find_runs(folder):
     if not folder.is_dir():
         raise CostError(f"{folder}: no such folder")
     runs = []
-    for log in sorted(folder.glob("**/spec/*/*/run.log")):
-        run_folder = log.parent
+    # a command bench keeps the log of each of its ngspice runs one folder further down
+    logs = [(log, log.parent, log.parent.name) for log in folder.glob("**/spec/*/*/run.log")]
+    for log in folder.glob("**/spec/*/*/*/*.log"):
+        part = log.parent.name if log.stem == log.parent.name else f"{log.parent.name} {log.stem}"
+        logs.append((log, log.parent.parent, f"{log.parent.parent.name}, {part}"))
+    for log, run_folder, name in sorted(logs):
         bench = run_folder.parent.name
         # a planted fault's rerun sits under its own folder ahead of spec
         prefix = run_folder.parent.parent.parent.relative_to(folder)
         if str(prefix) != ".":
             bench = f"{bench} ({prefix})"
         figures = parse_log(log.read_text(errors="replace"), log)
-        runs.append(Run(bench, run_folder.name, **figures))
+        runs.append(Run(bench, name, **figures))
     if not runs:
         raise CostError(f"{folder}: no run.log under spec/BENCH/RUN")
     return runs
