@@ -56,7 +56,13 @@ The stage figures below come from the `signoff run signoff/tenpull.toml` inside 
 | clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.601 mW | tt, sample 5 | 0.634 mW |
 | bias_startup (project row), bias generator alone | at most 1 us | 0.014 us | ss_cold, monitor, 200 ns ramp | the same (no OTA in it) |
 | noise (stretch), an estimate from .noise | at most 200 uV | 364 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
-| model_agreement, logic_bench, logic_reset, flow_route, flow_setup, flow_hold, sfdr | | not built | | |
+| model_agreement, model against the transistors | at most 2 mV | 0.43 mV | tt, imaging | |
+| logic_bench, failed checks of the logic testbench | 0 | 0 | RTL and model in Icarus | |
+| logic_reset, outputs unknown after reset | 0 | 0 | RTL in Icarus | |
+| flow_route, route and antenna violations | 0 | 0 | stage_ctrl routed on sky130hd | |
+| flow_setup, worst setup slack with 5% derate | at least 0 ns | 7.75 ns | slow library corner | |
+| flow_hold, worst hold slack with 5% derate | at least 0 ns | 0.114 ns | fast library corner | |
+| sfdr (stretch), model, 1 MHz full scale | at least 70 dB | 78.7 dB | tt, imaging, from the model | |
 
 In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
@@ -86,6 +92,51 @@ The noise estimate is split by device group in the noise breakdown (`make noise-
 
 One attempt was made. The stage 1 CM pairs were sized to the input devices (20/0.3 and 24/0.3 in place of 30/0.3 and 36/0.3). The hold share fell only from 296 to 283 uV at tt in imaging mode, because the CMFB sets the current of the CM pairs and not their width, while the common-mode loop gain through CF rose from 0.18 to 0.26. The attempt was not kept. Both figures come from .noise runs with per-device contributions on the schematics of that day, outside CI.
 
+## Control logic
+
+stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the stage code, applies the MODE pin between conversions, and times the preset and ready signals. It is not yet in the transistor runs, so MODE and rst_n still drive the analog blocks through buffers in clkgen.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| clk | input | Bench clock, high to sample |
+| rst_n | input | Active-low reset, asserted at once and released on the third clock rise |
+| mode | input | MODE pin, asynchronous to the clock |
+| latched[5:0] | input | The CDAC's latched code (t1 is bit 0), held from phi2 rising to phi2 falling |
+| code[2:0] | output | Stage code k of the conversion whose residue the next stage holds, registered at the clock rise |
+| img | output | Applied mode, 1 for imaging |
+| preset | output | Presets the level shifts and shorts the outputs |
+| ready | output | High while the held residues are valid |
+
+The MODE pin passes a two-stage synchroniser, and a new level is applied at a clock rise once it has been seen on two successive rises, so a pulse shorter than that is never applied. While the reset release passes its synchroniser, the applied mode is loaded from the synchronised pin, so the stage starts in the mode that the pin gives. The preset is asserted during reset and for four cycles after the release and after each applied change, and ready stays low for 40 cycles after either. ready also falls at once when the pin leaves the applied mode, through an asynchronously set flag, and rises again only after a whole conversion has run with the pin back, because the clock follows the pin and an excursion that is never applied still shortens the hold it spans.
+
+`make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. The routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
+
+## Model
+
+The real-number model (`model/tenpull_model.sv`) is one SystemVerilog module, run in Icarus. In each hold phase the residue settles from zero towards
+
+    v_final = (4 vin - (k - 3) vref + v_os) / ((1 + c) (1 + 1 / (A0 beta)))
+
+where c is the amplifier's own coupling from its outputs onto its input gates as a fraction of CF. It slews at SR while the remaining step exceeds SR tau, then settles with tau = 1 / (2 pi beta GBW), and the value reached at the end of the hold is kept. The refresh ripple and m times the previous held residue are added to it. The code latch closes a clock-generator delay after the clock falls.
+
+The model bench measures every parameter on the transistors at the same corner, in five ngspice runs that it makes through the sign-off's corner header and netlists. A0, GBW, beta and c come from the loop testbench's method at zero residue, and SR, v_os, the ripple, m and the delay from a transient of zero and full-scale conversions. The parameters at tt from `signoff sim signoff/tenpull.toml model --corner tt` (extracted OTA, outside CI) are listed below.
+
+| Parameter | Imaging | Monitor |
+| --- | ---: | ---: |
+| A0 | 10,078 | 6,983 |
+| GBW (loop crossover over beta) | 372 MHz | 111 MHz |
+| beta | 0.1051 | 0.1052 |
+| c | 2.27e-4 | 2.32e-4 |
+| SR | 0.309 V/ns | 0.089 V/ns |
+| v_os | +22 uV | -84 uV |
+| ripple | -5.3 nV | -6.0 nV |
+| m | 9.5e-5 | 7.9e-5 |
+| delay | 5.17 ns | 5.17 ns |
+
+The stage does not slew in a full-scale step at tt, so SR is the steepest rate seen in the direction of the step. The bench then runs the transfer testbench's 24 conversions on the transistors at tt in imaging mode and on the model, and model_agreement is the largest difference of the end-of-hold residue. The transistor residue is read 0.3 ns before the clock rises, where the next stage's bottom plates start to open. The model is not compared with the value that the next stage holds, because that adds 1.2 to 1.3 mV of the next stage's own sampling error (Design failures, Testbenches). The remaining 0.43 mV follows the input level, because the input path's gain is about 0.01% above the reference path's, and a single gain cannot carry that.
+
+The SFDR is taken from the model alone, with 409 cycles of a full-scale tone in 4096 conversions at 10 MS/s (0.9985 MHz), the input reconstructed with an ideal back end as (residue + (k - 3) vref) / 4 and k from an ideal flash.
+
 ## Use
 
 Two commands set up a fresh machine and run the design. Both install the Python packages they need, netlist the schematics, draw the OTA core and write the testbench stimulus.
@@ -95,7 +146,7 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
@@ -111,6 +162,9 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 | power | Mean supply power over ten conversions | power_mw |
 | noise | .noise at the frozen hold state and at the frozen track state, an estimate | noise_uv |
 | bias_startup | The bias generator alone, its lines loaded as the OTA loads them, from a 100 us and a 200 ns supply ramp. The core current is read across the core resistor, and the testbench fails if it stays below 2.5 uA | start_us |
+| model | Five transistor runs at the corner (the loop testbench's method in both modes, a transient of zero and full-scale conversions in both modes, and the transfer conversions in imaging mode), three at a time, then the model in Icarus through the same transfer conversions and through a 4096-point tone | agree_mv, sfdr_db, and each parameter |
+| logic | stage_ctrl around the model through 475 conversions: reset, every level, MODE changes both ways (one in mid-conversion, others toggled back before they are applied), the preset length, ready timing, and the held residue whenever ready is high. A reset test counts every output left unknown, with the clock running and with it stopped | failures, reset_unknowns |
+| flow | The stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast library corners alone with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | ota_gain (signoff/ota.toml) | The extracted OTA alone in a switched-capacitor loop, biased by a replica of kit devices, held at differential outputs of 0 and plus and minus 1 V for 1 us each | dcgain_db |
 
 ## Simulation time
@@ -125,6 +179,9 @@ The `.ci/run` on a clean clone of commit a75f71e, with an empty HOME and nothing
 | loop | 10 | 1396 | 208 | ss_hot, imaging | 47539 | 10334 | 377270 |
 | transfer | 10 | 961 | 106 | ff_cold, imaging | 77829 | 16634 | 413671 |
 | noise | 10 | 926 | 107 | ss_cold, monitor | 44156 | 9719 | 261310 |
+| model | Five transistor runs at the corner (the loop testbench's method in both modes, a transient of zero and full-scale conversions in both modes, and the transfer conversions in imaging mode), three at a time, then the model in Icarus through the same transfer conversions and through a 4096-point tone | agree_mv, sfdr_db, and each parameter |
+| logic | stage_ctrl around the model through 475 conversions: reset, every level, MODE changes both ways (one in mid-conversion, others toggled back before they are applied), the preset length, ready timing, and the held residue whenever ready is high. A reset test counts every output left unknown, with the clock running and with it stopped | failures, reset_unknowns |
+| flow | The stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast library corners alone with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 | ota_gain (signoff/ota.toml) | 5 | 738 | 156 | ss_hot | 78796 | 5873 | 267972 |
 | transfer, planted layout fault | 2 | 189 | 96 | tt, monitor | 15605 | 3482 | 81278 |
 | power | 2 | 130 | 75 | tt, imaging | 11345 | 2563 | 59626 |
