@@ -34,7 +34,7 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit a75f71e (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 882fefa (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations. Every row that the earlier CI run of commit a75f71e also had gave the same figure. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
@@ -68,7 +68,7 @@ In the schematic run the start-up testbench still read each level shift at one p
 
 The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.04 mV, a gain error of +0.08% and at most 0.70 mV about the line. Over the locked corners the offset lies within 0.14 mV of zero.
 
-signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. The planted layout fault, which moves the output buses beside the summing-node buses, is caught in the same run: planted in a copy of the project, it fails function_tt at 56.4 mV (faults check passed in 107 s).
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. Both planted faults are caught in the same run, each planted in a copy of the project (faults check passed in 130 s). The layout fault, which moves the output buses beside the summing-node buses, fails function_tt at 56.4 mV. The circuit fault, which leaves the n side of CF with one unit cell where the p side has two, lowers the feedback factor that the model takes (0.081 against 0.105 at tt, from the loop testbench's fit on a faulted copy outside CI) and fails function_tt at 333.0 mV.
 
 ### What moved
 
@@ -119,7 +119,7 @@ The real-number model (`model/tenpull_model.sv`) is one SystemVerilog module, ru
 
 where c is the amplifier's own coupling from its outputs onto its input gates as a fraction of CF. It slews at SR while the remaining step exceeds SR tau, then settles with tau = 1 / (2 pi beta GBW), and the value reached at the end of the hold is kept. The refresh ripple and m times the previous held residue are added to it. The code latch closes a clock-generator delay after the clock falls.
 
-The model bench measures every parameter on the transistors at the same corner, in five ngspice runs that it makes through the sign-off's corner header and netlists. A0, GBW, beta and c come from the loop testbench's method at zero residue, and SR, v_os, the ripple, m and the delay from a transient of zero and full-scale conversions. The parameters at tt from `signoff sim signoff/tenpull.toml model --corner tt` (extracted OTA, outside CI) are listed below.
+The model bench measures every parameter on the transistors at the same corner, in five ngspice runs that it makes through the sign-off's corner header and netlists. A0, GBW, beta and c come from the loop testbench's method at zero residue, and SR, v_os, the ripple, m and the delay from a transient of zero and full-scale conversions. The table lists the parameters at tt from the CI run of commit 882fefa, with the OTA extracted.
 
 | Parameter | Imaging | Monitor |
 | --- | ---: | ---: |
@@ -169,28 +169,29 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit a75f71e, with an empty HOME and nothing else on the machine, took 1390 s of wall time on 8 cores, 1388 s of it in `make test`. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit 882fefa, with an empty HOME and nothing else on the machine, took 1899 s of wall time on 8 cores, 1883 s of it in `make test`, which is over the aim of 30 minutes. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
-| startup | 10 | 2695 | 311 | ss_cold, monitor | 213466 | 78561 | 1097198 |
-| settle | 10 | 2181 | 242 | ss_cold, imaging | 134312 | 37249 | 641749 |
-| clgain | 24 | 1435 | 73 | tt, monitor, sample 1 | 116209 | 24520 | 614521 |
-| loop | 10 | 1396 | 208 | ss_hot, imaging | 47539 | 10334 | 377270 |
-| transfer | 10 | 961 | 106 | ff_cold, imaging | 77829 | 16634 | 413671 |
-| noise | 10 | 926 | 107 | ss_cold, monitor | 44156 | 9719 | 261310 |
-| model | Five transistor runs at the corner (the loop testbench's method in both modes, a transient of zero and full-scale conversions in both modes, and the transfer conversions in imaging mode), three at a time, then the model in Icarus through the same transfer conversions and through a 4096-point tone | agree_mv, sfdr_db, and each parameter |
-| logic | stage_ctrl around the model through 475 conversions: reset, every level, MODE changes both ways (one in mid-conversion, others toggled back before they are applied), the preset length, ready timing, and the held residue whenever ready is high. A reset test counts every output left unknown, with the clock running and with it stopped | failures, reset_unknowns |
-| flow | The stock OpenROAD flow on sky130hd, then OpenSTA at the slow and fast library corners alone with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
-| ota_gain (signoff/ota.toml) | 5 | 738 | 156 | ss_hot | 78796 | 5873 | 267972 |
-| transfer, planted layout fault | 2 | 189 | 96 | tt, monitor | 15605 | 3482 | 81278 |
-| power | 2 | 130 | 75 | tt, imaging | 11345 | 2563 | 59626 |
-| bias_startup | 20 | 38 | 4 | ff_cold, imaging, 100 us ramp | 212770 | 20 | 427968 |
-| all | 103 | 10689 | | | 952027 | 188955 | 4242563 |
+| startup | 10 | 3187 | 355 | ff_cold, monitor | 213466 | 78561 | 1097198 |
+| settle | 10 | 2816 | 311 | ss_cold, imaging | 134312 | 37249 | 641749 |
+| clgain | 24 | 1974 | 94 | tt, imaging, sample 8 | 116209 | 24520 | 614521 |
+| loop | 10 | 1639 | 265 | ss_hot, imaging | 47539 | 10334 | 377270 |
+| transfer | 10 | 1567 | 172 | ff_cold, monitor | 77829 | 16634 | 413671 |
+| noise | 10 | 1463 | 180 | ss_cold, monitor | 44156 | 9719 | 261310 |
+| ota_gain (signoff/ota.toml) | 5 | 1012 | 213 | tt | 78796 | 5873 | 267972 |
+| model | 5 | 966 | 234 | tt, monitor steps | 38781 | 9331 | 206370 |
+| transfer, planted circuit fault | 2 | 225 | 121 | tt, imaging | 15595 | 3481 | 80972 |
+| transfer, planted layout fault | 2 | 224 | 112 | tt, imaging | 15605 | 3482 | 81278 |
+| power | 2 | 212 | 106 | tt, monitor | 11345 | 2563 | 59626 |
+| bias_startup | 20 | 55 | 6 | ff_cold, imaging, 100 us ramp | 212770 | 20 | 427968 |
+| all | 110 | 15340 | | | 1006403 | 201767 | 4529905 |
 
-The stage's rows end after about 21 minutes, and the planted fault's rerun takes the last 107 s. No single run holds the wall time: the longest (start-up at ss_cold, 311 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and the 24 mismatch runs of clgain, which are 88% warm-up.
+The logic and flow testbenches run no ngspice. In that run the logic testbench took under a second, and the flow took 225 s of wall time on one core (127 to 151 s of CPU time in runs outside CI). The model testbench runs its five transistor runs three at a time, because it starts after the transfer runs and would otherwise end alone, and it took 378 s of wall time. The stage's rows end after 1753 s, with the model testbench and the last noise runs, and the two planted faults' reruns take the last 130 s.
 
-The settle testbench was the largest cost before this run. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
+Every testbench of the earlier run of commit a75f71e made the same number of iterations in this one, and took 17 to 63% more CPU time for them (settle 4.39 against 3.40 ms an iteration, power 3.56 against 2.18 ms). The later runs were slowed the most, power among them, which ended before the model and flow testbenches started, so the machine itself ran slower than in that run, which took 1390 s. The testbenches that both runs share took 14,149 CPU seconds here against 10,689 there, and the model testbench and the planted circuit fault added 1,191. No single run holds the wall time: the longest (start-up at ff_cold, 355 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and the 24 mismatch runs of clgain, which are 88% warm-up.
+
+The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 
 ## Documents
 
