@@ -34,7 +34,7 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 882fefa (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations. Every row that the earlier CI run of commit a75f71e also had gave the same figure. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 882fefa (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, and a second `.ci/run` on a clean clone of commit 2c8cd58, which changed only this file, gave the same figures. Every row that the earlier CI run of commit a75f71e also had gave the same figure. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
@@ -169,27 +169,27 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit 882fefa, with an empty HOME and nothing else on the machine, took 1899 s of wall time on 8 cores, 1883 s of it in `make test`, which is over the aim of 30 minutes. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit 2c8cd58, with an empty HOME and nothing else on the machine, took 1647 s of wall time on 8 cores, 1631 s of it in `make test`. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
-| startup | 10 | 3187 | 355 | ff_cold, monitor | 213466 | 78561 | 1097198 |
-| settle | 10 | 2816 | 311 | ss_cold, imaging | 134312 | 37249 | 641749 |
-| clgain | 24 | 1974 | 94 | tt, imaging, sample 8 | 116209 | 24520 | 614521 |
-| loop | 10 | 1639 | 265 | ss_hot, imaging | 47539 | 10334 | 377270 |
-| transfer | 10 | 1567 | 172 | ff_cold, monitor | 77829 | 16634 | 413671 |
-| noise | 10 | 1463 | 180 | ss_cold, monitor | 44156 | 9719 | 261310 |
-| ota_gain (signoff/ota.toml) | 5 | 1012 | 213 | tt | 78796 | 5873 | 267972 |
-| model | 5 | 966 | 234 | tt, monitor steps | 38781 | 9331 | 206370 |
-| transfer, planted circuit fault | 2 | 225 | 121 | tt, imaging | 15595 | 3481 | 80972 |
-| transfer, planted layout fault | 2 | 224 | 112 | tt, imaging | 15605 | 3482 | 81278 |
-| power | 2 | 212 | 106 | tt, monitor | 11345 | 2563 | 59626 |
-| bias_startup | 20 | 55 | 6 | ff_cold, imaging, 100 us ramp | 212770 | 20 | 427968 |
-| all | 110 | 15340 | | | 1006403 | 201767 | 4529905 |
+| startup | 10 | 2853 | 326 | ss_cold, imaging | 213466 | 78561 | 1097198 |
+| settle | 10 | 2634 | 304 | ss_cold, imaging | 134312 | 37249 | 641749 |
+| loop | 10 | 1663 | 246 | ss_hot, imaging | 47539 | 10334 | 377270 |
+| clgain | 24 | 1466 | 72 | tt, monitor, sample 7 | 116209 | 24520 | 614521 |
+| noise | 10 | 1191 | 145 | ss_cold, monitor | 44156 | 9719 | 261310 |
+| transfer | 10 | 1014 | 129 | ff_hot, imaging | 77829 | 16634 | 413671 |
+| ota_gain (signoff/ota.toml) | 5 | 900 | 191 | ss_cold | 78796 | 5873 | 267972 |
+| model | 5 | 744 | 173 | tt, monitor loop | 38781 | 9331 | 206370 |
+| transfer, planted circuit fault | 2 | 226 | 120 | tt, imaging | 15595 | 3481 | 80972 |
+| transfer, planted layout fault | 2 | 222 | 111 | tt, imaging | 15605 | 3482 | 81278 |
+| power | 2 | 150 | 76 | tt, monitor | 11345 | 2563 | 59626 |
+| bias_startup | 20 | 50 | 5 | ff_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
+| all | 110 | 13113 | | | 1006403 | 201767 | 4529905 |
 
-The logic and flow testbenches run no ngspice. In that run the logic testbench took under a second, and the flow took 225 s of wall time on one core (127 to 151 s of CPU time in runs outside CI). The model testbench runs its five transistor runs three at a time, because it starts after the transfer runs and would otherwise end alone, and it took 378 s of wall time. The stage's rows end after 1753 s, with the model testbench and the last noise runs, and the two planted faults' reruns take the last 130 s.
+The logic and flow testbenches run no ngspice. In that run the logic testbench took under a second, and the flow took 191 s of wall time on one core (127 to 151 s of CPU time in runs outside CI). The model testbench runs its five transistor runs three at a time, because it starts after the transfer runs and would otherwise end alone, and it took 293 s of wall time. The stage's rows end after 1502 s, with the model testbench and the last noise runs, and the two planted faults' reruns take the last 129 s.
 
-Every testbench of the earlier run of commit a75f71e made the same number of iterations in this one, and took 17 to 63% more CPU time for them (settle 4.39 against 3.40 ms an iteration, power 3.56 against 2.18 ms). The later runs were slowed the most, power among them, which ended before the model and flow testbenches started, so the machine itself ran slower than in that run, which took 1390 s. The testbenches that both runs share took 14,149 CPU seconds here against 10,689 there, and the model testbench and the planted circuit fault added 1,191. No single run holds the wall time: the longest (start-up at ff_cold, 355 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and the 24 mismatch runs of clgain, which are 88% warm-up.
+The same testbenches do not always take the same CPU time. The run of commit 882fefa made exactly the same iterations and took 15,340 CPU seconds and 1899 s of wall time, over the aim of 30 minutes, with most testbenches slower than here, transfer by as much as 55%, and the run of commit a75f71e, without the model testbench, the planted circuit fault and the flow, took 10,689 CPU seconds and 1390 s. The model testbench and the planted circuit fault add 970 CPU seconds here, and the flow one core for about three minutes. No single run holds the wall time: the longest (start-up at ss_cold, 326 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and the loop testbench.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 
