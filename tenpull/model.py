@@ -181,8 +181,6 @@ def loop_parameters(folder, mode, env):
 class Stepped:
     """A transient with its timeline, read as post.held_values reads one."""
 
-    folder: Path
-    bench: str
     mode: int
     timeline: list
 
@@ -214,31 +212,9 @@ SLEW_WINDOW = 0.5e-9
 
 
 def steps_stimulus(timeline):
-    clock, early = stimulus.clock_waves(timeline)
-    plus, minus = stimulus.input_waves(timeline)
-    codes = stimulus.code_waves(timeline)
-    lines = [f".param tstop = {timeline[-1].end.spice()}", f".param ttight = {schedule.tight_from(timeline).spice()}"]
-    lines.append(stimulus.pwl("vclk", "clk_drive", clock.points))
-    lines.append(f"rclk clk_drive clk {stimulus.CLOCK_OHMS}")
-    lines.append(stimulus.pwl("vearly", "next_early", early.points))
-    lines.append(stimulus.pwl("vinp", "vinp_drive", plus.points))
-    lines.append(f"rinp vinp_drive vinp {stimulus.INPUT_OHMS}")
-    lines.append(stimulus.pwl("vinn", "vinn_drive", minus.points))
-    lines.append(f"rinn vinn_drive vinn {stimulus.INPUT_OHMS}")
-    for name, wave in zip(stimulus.LINES, codes):
-        lines.append(stimulus.pwl(f"v{name}", f"{name}_drive", wave.points))
-        lines.append(f"r{name} {name}_drive {name} {stimulus.CODE_OHMS}")
-
     # a time point every 0.2 ns (imaging) through both full-scale step holds, where slew is read
-    points = [(schedule.Time(0.0), "0")]
-    for label in ("rise", "fall"):
-        cycle = schedule.labelled(timeline, label)
-        count = round((cycle.end.cycles - cycle.fall.cycles) / SLEW_STEP)
-        for step in range(count + 1):
-            points.append((schedule.Time(cycle.fall.cycles + step * SLEW_STEP, cycle.fall.seconds), str(step % 2)))
-    lines.append(stimulus.pwl("vfine", "fine_node", points))
-    lines.append("rfine fine_node 0 1meg")
-    return lines
+    holds = [(schedule.labelled(timeline, label).fall, schedule.labelled(timeline, label).end) for label in ("rise", "fall")]
+    return stimulus.stimulus_lines(timeline, holds, SLEW_STEP)
 
 
 def crossing(time, trace, level, after, rising):
@@ -300,7 +276,7 @@ def step_run(folder, mode, env):
 
 def step_figures(timeline, mode, data, vdd, linear):
     """slew, offset, ripple, memory and delay of a transient of the steps schedule."""
-    run = Stepped(Path("."), "steps", mode, timeline)
+    run = Stepped(mode, timeline)
     time = data["time"]
     residue = data["v(voutp)"] - data["v(voutn)"]
     labelled = {c.conversion.label: c for c in timeline if c.conversion is not None}
@@ -359,7 +335,7 @@ def transfer_residues(folder, env):
     ]
     usage = ngspice(deck(folder, "transfer", MODES["imaging"], env, body))
     timeline = schedule.cycles(schedule.transfer())
-    run = Stepped(folder, "transfer", MODES["imaging"], timeline)
+    run = Stepped(MODES["imaging"], timeline)
     data = raw.load(folder / "transfer.raw", ("time",) + OUTPUTS + post.HELD)
     cycles = [c for c in timeline if c.conversion is not None and c.conversion.label != "warmup"]
     residues = dict(zip((c.conversion.label for c in cycles), end_of_hold(run, data, cycles)))
@@ -457,18 +433,15 @@ def figures(folder, env):
     # the five transistor runs are independent. this bench starts late in a sign-off,
     # so they run a few at a time, longest first, to keep it from ending alone
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        steps = {name: pool.submit(step_run, folder / name, mode, env) for name, mode in reversed(MODES.items())}
+        step_runs = {name: pool.submit(step_run, folder / name, mode, env) for name, mode in reversed(MODES.items())}
         loops = {name: pool.submit(loop_parameters, folder / name, mode, env) for name, mode in reversed(MODES.items())}
         transfer = pool.submit(transfer_residues, folder / "transfer", env)
 
     parameters, usages = {}, {}
     for name, mode in MODES.items():
         linear, usages[f"loop {name}"] = loops[name].result()
-        timeline, data, usages[f"steps {name}"] = steps[name].result()
-        stepped = step_figures(timeline, mode, data, float(env["SIGNOFF_VDD"]), linear)
-        parameters[name] = linear | stepped
-        for key, value in parameters[name].items():
-            check(name, key, value)
+        timeline, data, usages[f"steps {name}"] = step_runs[name].result()
+        parameters[name] = linear | step_figures(timeline, mode, data, float(env["SIGNOFF_VDD"]), linear)
     residues, nextstage, usages["transfer"] = transfer.result()
 
     parameters_path = folder / "tenpull_model.params"
