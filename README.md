@@ -34,7 +34,7 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 882fefa (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, and a second `.ci/run` on a clean clone of commit 2c8cd58, which changed only this file, gave the same figures. Every row that the earlier CI run of commit a75f71e also had gave the same figure. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 882fefa (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, and the `.ci/run` of each later commit up to d22a59a gave the same figures, faults included. Every row that the earlier CI run of commit a75f71e also had gave the same figure. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
@@ -109,7 +109,7 @@ stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the st
 
 The MODE pin passes a two-stage synchroniser, and a new level is applied at a clock rise once it has been seen on two successive rises, so a pulse shorter than that is never applied. While the reset release passes its synchroniser, the applied mode is loaded from the synchronised pin, so the stage starts in the mode that the pin gives. The preset is asserted during reset and for four cycles after the release and after each applied change, and ready stays low for 40 cycles after either. ready also falls at once when the pin leaves the applied mode, through an asynchronously set flag, and rises again only after a whole conversion has run with the pin back, because the clock follows the pin and an excursion that is never applied still shortens the hold it spans.
 
-`make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. The routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
+`make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. In the CI run of commit d22a59a the routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
 
 ## Model
 
@@ -169,27 +169,27 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit 2c8cd58, with an empty HOME and nothing else on the machine, took 1647 s of wall time on 8 cores, 1631 s of it in `make test`. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit d22a59a, with an empty HOME and nothing else on the machine, took 1564 s of wall time on 8 cores. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
-| startup | 10 | 2853 | 326 | ss_cold, imaging | 213466 | 78561 | 1097198 |
-| settle | 10 | 2634 | 304 | ss_cold, imaging | 134312 | 37249 | 641749 |
-| loop | 10 | 1663 | 246 | ss_hot, imaging | 47539 | 10334 | 377270 |
-| clgain | 24 | 1466 | 72 | tt, monitor, sample 7 | 116209 | 24520 | 614521 |
-| noise | 10 | 1191 | 145 | ss_cold, monitor | 44156 | 9719 | 261310 |
-| transfer | 10 | 1014 | 129 | ff_hot, imaging | 77829 | 16634 | 413671 |
-| ota_gain (signoff/ota.toml) | 5 | 900 | 191 | ss_cold | 78796 | 5873 | 267972 |
-| model | 5 | 744 | 173 | tt, monitor loop | 38781 | 9331 | 206370 |
-| transfer, planted circuit fault | 2 | 226 | 120 | tt, imaging | 15595 | 3481 | 80972 |
-| transfer, planted layout fault | 2 | 222 | 111 | tt, imaging | 15605 | 3482 | 81278 |
-| power | 2 | 150 | 76 | tt, monitor | 11345 | 2563 | 59626 |
-| bias_startup | 20 | 50 | 5 | ff_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
-| all | 110 | 13113 | | | 1006403 | 201767 | 4529905 |
+| startup | 10 | 2617 | 304 | ff_hot, imaging | 213466 | 78561 | 1097198 |
+| settle | 10 | 2240 | 267 | ss_cold, imaging | 134312 | 37249 | 641749 |
+| clgain | 24 | 1712 | 96 | tt, monitor, sample 5 | 116209 | 24520 | 614521 |
+| loop | 10 | 1368 | 188 | ss_hot, imaging | 47539 | 10334 | 377270 |
+| noise | 10 | 1198 | 139 | ss_cold, monitor | 44156 | 9719 | 261310 |
+| transfer | 10 | 1038 | 123 | ff_cold, monitor | 77829 | 16634 | 413671 |
+| ota_gain (signoff/ota.toml) | 5 | 850 | 178 | ff_cold | 78796 | 5873 | 267972 |
+| model | 5 | 771 | 171 | tt, monitor steps | 38781 | 9331 | 206370 |
+| transfer, planted circuit fault | 2 | 228 | 120 | tt, imaging | 15595 | 3481 | 80972 |
+| transfer, planted layout fault | 2 | 197 | 102 | tt, monitor | 15605 | 3482 | 81278 |
+| power | 2 | 153 | 84 | tt, imaging | 11345 | 2563 | 59626 |
+| bias_startup | 20 | 49 | 6 | ss_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
+| all | 110 | 12421 | | | 1006403 | 201767 | 4529905 |
 
-The logic and flow testbenches run no ngspice. In that run the logic testbench took under a second, and the flow took 191 s of wall time on one core (127 to 151 s of CPU time in runs outside CI). The model testbench runs its five transistor runs three at a time, because it starts after the transfer runs and would otherwise end alone, and it took 293 s of wall time. The stage's rows end after 1502 s, with the model testbench and the last noise runs, and the two planted faults' reruns take the last 129 s.
+The logic and flow testbenches run no ngspice. In that run the logic testbench took under a second, and the flow took 206 s of wall time on one core (127 to 151 s of CPU time in runs outside CI). The model testbench runs its five transistor runs three at a time, because it starts after the transfer runs and would otherwise end alone, and it took 310 s of wall time. The stage's rows end after 1422 s, with the model testbench, and the two planted faults' reruns take the last 128 s.
 
-The same testbenches do not always take the same CPU time. The run of commit 882fefa made exactly the same iterations and took 15,340 CPU seconds and 1899 s of wall time, over the aim of 30 minutes, with most testbenches slower than here, transfer by as much as 55%, and the run of commit a75f71e, without the model testbench, the planted circuit fault and the flow, took 10,689 CPU seconds and 1390 s. The model testbench and the planted circuit fault add 970 CPU seconds here, and the flow one core for about three minutes. No single run holds the wall time: the longest (start-up at ss_cold, 326 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and the loop testbench.
+The same testbenches do not always take the same CPU time. The runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s (over the aim of 30 minutes), 1647 s and 1629 s. The run of commit a75f71e, without the model testbench, the planted circuit fault and the flow, took 10,689 CPU seconds and 1390 s. The model testbench and the planted circuit fault add about 1,000 CPU seconds, and the flow one core for three to four minutes. No single run holds the wall time: the longest (start-up at ff_hot, 304 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and clgain.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 
