@@ -175,6 +175,10 @@ module stage_ctrl_tb;
         if (rst_n === 1'b1 && $realtime != last_rise)
             fail($sformatf("an output moved between rises (code %0d img %b preset %b)", code, img, preset));
 
+    // ready may fall at once with the pin, but rises only at a rise
+    always @(posedge ready)
+        if ($realtime != last_rise) fail("ready rose between rises");
+
     always @(negedge rst_n) begin
         #(PIN_DELAY);
         expect_true(preset === 1'b1, "preset not high at once on reset");
