@@ -68,7 +68,9 @@ In the schematic run the start-up testbench still read each level shift at one p
 
 The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.04 mV, a gain error of +0.08% and at most 0.70 mV about the line. Over the locked corners the offset lies within 0.14 mV of zero.
 
-signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. Both planted faults are caught in the same run, each planted in a copy of the project (faults check passed in 130 s). The layout fault, which moves the output buses beside the summing-node buses, fails function_tt at 56.4 mV. The circuit fault, which leaves the n side of CF with one unit cell where the p side has two, lowers the feedback factor that the model takes (0.081 against 0.105 at tt, from the loop testbench's fit on a faulted copy outside CI) and fails function_tt at 333.0 mV.
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. The two planted faults of that time are caught in the same run, each planted in a copy of the project (faults check passed in 130 s). The layout fault, which moves the output buses beside the summing-node buses, fails function_tt at 56.4 mV. The circuit fault, which leaves the n side of CF with one unit cell where the p side has two, lowers the feedback factor that the model takes (0.081 against 0.105 at tt, from the loop testbench's fit on a faulted copy outside CI) and fails function_tt at 333.0 mV.
+
+A second circuit fault and a logic fault were planted later, and have not yet been through CI. Each was checked outside CI on commit a591d6e, with `signoff sim signoff/tenpull.toml BENCH --corner tt` on a copy of the project with the patch applied and the fault's build command run, against the same run without the patch. The circuit fault swaps img and img_b on the transmission gates that switch three of the four units of the bias generator's mode mirror, so monitor mode runs all four units and imaging mode one. It fails power_mon at 2.09 mW, against 0.545 mW without it, and power_img falls from 2.15 to 0.60 mW. The logic fault applies a MODE level that stage_ctrl's synchroniser has seen at a single rise. It fails logic_bench with 2 failed checks, against none without it, one for each excursion of the logic testbench that holds the pin across a single rise. `signoff run signoff/tenpull.toml --only faults` was also started, but it first runs the whole spec check without any fault, and it was stopped before it reached the two new faults. In it the two earlier faults failed function_tt at 333.0 and 56.4 mV, as above.
 
 ### What moved
 
