@@ -240,8 +240,10 @@ none, and the testbench, row or test that covers it.
      - The noise stretch row is missed by two times, because the CM pairs
        that R1 requires add their noise to the differential signal.
      - low
-     - Broken down by device group and one attempt made (README, noise).
-       The attempt did not reach the row and was not kept.
+     - Broken down by device group and three attempts made (Attempts at
+       the noise row). None reached the row, and none was kept. The OTA's
+       thermal noise in the hold phase needs more current than the 4 mW
+       limit allows, so the row is out of reach.
      - Stretch row noise, printed and not gating.
    * - U1
      - The loop testbench read the feedback factor as 0.110 to 0.187 over the

@@ -92,7 +92,7 @@ The refresh plates of CLS1 (r1pb and r1nb) join gp1 in every sample phase, so an
 
 The noise estimate is split by device group in the noise breakdown (`make noise-breakdown`, at tt in imaging mode on the schematics). The hold share is 293 uV, of which the stage 1 CM pairs give 245 uV and the stage 1 NMOS inputs 126 uV, and about 40% of both is flicker noise. The track share is 198 uV, of which the sampler switches give 171 uV. The kT/C noise of the 2.5 pF summing nodes alone refers to about 140 uV at the input, so the 200 uV stretch limit cannot be met at these capacitor sizes.
 
-One attempt was made. The stage 1 CM pairs were sized to the input devices (20/0.3 and 24/0.3 in place of 30/0.3 and 36/0.3). The hold share fell only from 296 to 283 uV at tt in imaging mode, because the CMFB sets the current of the CM pairs and not their width, while the common-mode loop gain through CF rose from 0.18 to 0.26. The attempt was not kept. Both figures come from .noise runs with per-device contributions on the schematics of that day, outside CI.
+The first attempt sized the stage 1 CM pairs to the input devices (20/0.3 and 24/0.3 in place of 30/0.3 and 36/0.3). The hold share fell only from 296 to 283 uV at tt in imaging mode, because the CMFB sets the current of the CM pairs and not their width, while the common-mode loop gain through CF rose from 0.18 to 0.26. Both figures come from .noise runs with per-device contributions on the schematics of that day, outside CI. Two more attempts (stage 1 NMOS devices of four times the gate area, and every signal-path capacitor doubled with the OTA currents raised by 5/3) and the analysis of what the limit needs are in the document Attempts at the noise row (`doc/noise_attempts.md`). The best figure run was 271.5 uV at ff_hot in imaging mode, on the schematic OTA with both changes at 3.59 mW. The OTA's thermal noise in the hold phase needs its gm and compensation capacitance at least 2.3 times as large together with capacitors four to eight times as large, where the 4 mW limit allows 1.9 times and the settling limit is already near. The row is out of reach within the power and settling limits, no attempt was kept, and it stands in `signoff/pending` with its figure.
 
 ## Control logic
 

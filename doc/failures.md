@@ -28,7 +28,7 @@ Each entry is a failure met while the stage was designed, with its cause and the
 
 **Standard transmission gates stalled the CMFB refresh at a crossed corner.** At fs, -20 C and 1.7 V (crossed corner fs_cold_lv, extracted OTA, imaging mode) the CMFB 2 level shift from cmfb2 to gc2 still moved 0.92 mV over cycles 50 to 60 against a tenth of its 8.6 mV band, converging by about 13% a cycle against the 25% that CR6 over CLSC2 gives. A probe run of that start-up deck with the refresh plates saved (outside CI, with the kit's simulator settings that signoff uses) showed the plate r6a, charged to vctl2 (0.81 V) in phi2, ending each phase 60 mV short of it in the early cycles and 3.4 mV short at cycle 50, and the steady level shift 10 mV from vbp2 - vctl2. The 0.5/0.15 nfet of its gate sees 0.9 V of gate drive and 0.8 V of body bias, and its 1 um pfet only 0.81 V of VSG against a slow cold threshold; in a deck of that gate alone on 360 fF at fs and -20 C, run by hand outside CI, it stood 54 mV short of 0.81 V after 20 ns, and an LVT nfet of 1/0.15 0.09 mV short. Larger refresh capacitors (CR4 three units, CR6 five units, first attempt) had changed nothing, because the charge did not arrive. At that corner vbn2 and vctl2 sit at 0.81 V, vctl1 at 0.76 V and vcmo at 0.85 V (operating point of the bias cell); alone for 40 ns, the standard gate came within 0.1 mV of 0.65 V but stood 2 mV short of 0.70 V and 9.5 mV short of 0.74 V. The nfets of the refresh gates that pass vbn2, vctl1, vctl2 and vcmo, and of those that join the same plates to x1, cm1s, cm1g, cm2s, cm2g and the outputs, are now LVT devices of 1/0.15 (CR2 to CR6; second attempt). In the probe deck with the sixteen devices of CR3 to CR6 changed in the extracted netlist, the level shifts settled in 24 cycles and the residue in 6; CR2 was changed after that probe by the same rule. The gates that pass vbp1 (0.65 V) and vbp2 (0.63 V) keep standard devices, and those of CR1, which pass vcmi (0.76 V), are 1.5/0.15 with a 3 um pfet, which came within 0.01 mV of 0.74 V in the same test.
 
-**The noise stretch row could not be met.** The stage gives 364.5 uV at ff_hot in imaging mode on the extracted OTA against 200 uV. Three recorded attempts (the CM pairs sized to the input devices, the stage 1 NMOS devices twice as long and wide, and every signal-path capacitor doubled with the OTA currents raised by 5/3) reached at best 271.5 uV at ff_hot on the schematic OTA. The thermal noise of the OTA in the hold phase, about 225 uV at tt, alone exceeds the limit, and lowering it enough needs gm1 and Cc at least 2.3 times as large, where the 4 mW limit allows 1.9 times. Raising the OTA by 5/3 also lowered its crossover, and settle_img at ss_cold rose from 19.8 to 29.7 ns on the schematic. None of the changes is in the design. The runs and the analysis are in the noise breakdown (Attempts at the noise row).
+**The noise stretch row could not be met.** The stage gives 364.5 uV at ff_hot in imaging mode on the extracted OTA against 200 uV. Three recorded attempts (the CM pairs sized to the input devices, the stage 1 NMOS devices twice as long and wide, and every signal-path capacitor doubled with the OTA currents raised by 5/3) reached at best 271.5 uV at ff_hot on the schematic OTA. The thermal noise of the OTA in the hold phase, about 225 uV at tt, alone exceeds the limit, and lowering it enough needs gm1 and Cc at least 2.3 times as large, where the 4 mW limit allows 1.9 times. Raising the OTA by 5/3 also lowered its crossover, and settle_img at ss_cold rose from 19.8 to 29.7 ns on the schematic. None of the changes is in the design. The runs and the analysis are in the document Attempts at the noise row.
 
 ## Clock generator, sampler and CDAC
 
