@@ -7,8 +7,8 @@ E {}
 C {iopin.sym} -200 -1380 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -1360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -1340 0 0 {name=p3 lab=clk}
-C {ipin.sym} -200 -1320 0 0 {name=p4 lab=rst_n}
-C {ipin.sym} -200 -1300 0 0 {name=p5 lab=mode}
+C {ipin.sym} -200 -1320 0 0 {name=p4 lab=preset}
+C {ipin.sym} -200 -1300 0 0 {name=p5 lab=imaging}
 C {opin.sym} -200 -1280 0 0 {name=p6 lab=phi1}
 C {opin.sym} -200 -1260 0 0 {name=p7 lab=phi1_b}
 C {opin.sym} -200 -1240 0 0 {name=p8 lab=phi1e}
@@ -350,83 +350,83 @@ C {lab_pin.sym} 1840 1720 0 1 {name=l248 lab=vss}
 T {preset and mode buffers} 40 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=M63 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1890 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 180 1920 0 0 {name=l250 lab=rst_n}
-C {lab_pin.sym} 220 1950 0 1 {name=l251 lab=rst_n_inv}
+C {lab_pin.sym} 180 1920 0 0 {name=l250 lab=preset}
+C {lab_pin.sym} 220 1950 0 1 {name=l251 lab=preset_inv}
 C {lab_pin.sym} 220 1920 0 1 {name=l252 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1920 0 0 {name=M64 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 1890 0 1 {name=l253 lab=rst_n_inv}
-C {lab_pin.sym} 360 1920 0 0 {name=l254 lab=rst_n}
+C {lab_pin.sym} 400 1890 0 1 {name=l253 lab=preset_inv}
+C {lab_pin.sym} 360 1920 0 0 {name=l254 lab=preset}
 C {lab_pin.sym} 400 1950 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 400 1920 0 1 {name=l256 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1920 0 0 {name=M65 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1890 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 540 1920 0 0 {name=l258 lab=rst_n_inv}
-C {lab_pin.sym} 580 1950 0 1 {name=l259 lab=rst_n_buf}
+C {lab_pin.sym} 540 1920 0 0 {name=l258 lab=preset_inv}
+C {lab_pin.sym} 580 1950 0 1 {name=l259 lab=preset_buf}
 C {lab_pin.sym} 580 1920 0 1 {name=l260 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 740 1920 0 0 {name=M66 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1890 0 1 {name=l261 lab=rst_n_buf}
-C {lab_pin.sym} 720 1920 0 0 {name=l262 lab=rst_n_inv}
+C {lab_pin.sym} 760 1890 0 1 {name=l261 lab=preset_buf}
+C {lab_pin.sym} 720 1920 0 0 {name=l262 lab=preset_inv}
 C {lab_pin.sym} 760 1950 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 760 1920 0 1 {name=l264 lab=vss}
 T {drives the pre load} 950 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 1920 0 0 {name=M67 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 1890 0 1 {name=l265 lab=vdd}
-C {lab_pin.sym} 900 1920 0 0 {name=l266 lab=rst_n_inv}
+C {lab_pin.sym} 900 1920 0 0 {name=l266 lab=preset_buf}
 C {lab_pin.sym} 940 1950 0 1 {name=l267 lab=pre_b}
 C {lab_pin.sym} 940 1920 0 1 {name=l268 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1920 0 0 {name=M68 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1890 0 1 {name=l269 lab=pre_b}
-C {lab_pin.sym} 1080 1920 0 0 {name=l270 lab=rst_n_inv}
+C {lab_pin.sym} 1080 1920 0 0 {name=l270 lab=preset_buf}
 C {lab_pin.sym} 1120 1950 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 1120 1920 0 1 {name=l272 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 1920 0 0 {name=M69 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1890 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 1260 1920 0 0 {name=l274 lab=rst_n_buf}
+C {lab_pin.sym} 1260 1920 0 0 {name=l274 lab=preset_inv}
 C {lab_pin.sym} 1300 1950 0 1 {name=l275 lab=pre}
 C {lab_pin.sym} 1300 1920 0 1 {name=l276 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1920 0 0 {name=M70 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1890 0 1 {name=l277 lab=pre}
-C {lab_pin.sym} 1440 1920 0 0 {name=l278 lab=rst_n_buf}
+C {lab_pin.sym} 1440 1920 0 0 {name=l278 lab=preset_inv}
 C {lab_pin.sym} 1480 1950 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 1480 1920 0 1 {name=l280 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 1920 0 0 {name=M71 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 1890 0 1 {name=l281 lab=vdd}
-C {lab_pin.sym} 1620 1920 0 0 {name=l282 lab=mode}
-C {lab_pin.sym} 1660 1950 0 1 {name=l283 lab=mode_inv}
+C {lab_pin.sym} 1620 1920 0 0 {name=l282 lab=imaging}
+C {lab_pin.sym} 1660 1950 0 1 {name=l283 lab=imaging_inv}
 C {lab_pin.sym} 1660 1920 0 1 {name=l284 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1920 0 0 {name=M72 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1890 0 1 {name=l285 lab=mode_inv}
-C {lab_pin.sym} 1800 1920 0 0 {name=l286 lab=mode}
+C {lab_pin.sym} 1840 1890 0 1 {name=l285 lab=imaging_inv}
+C {lab_pin.sym} 1800 1920 0 0 {name=l286 lab=imaging}
 C {lab_pin.sym} 1840 1950 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 1840 1920 0 1 {name=l288 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1920 0 0 {name=M73 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1890 0 1 {name=l289 lab=vdd}
-C {lab_pin.sym} 1980 1920 0 0 {name=l290 lab=mode_inv}
-C {lab_pin.sym} 2020 1950 0 1 {name=l291 lab=mode_buf}
+C {lab_pin.sym} 1980 1920 0 0 {name=l290 lab=imaging_inv}
+C {lab_pin.sym} 2020 1950 0 1 {name=l291 lab=imaging_buf}
 C {lab_pin.sym} 2020 1920 0 1 {name=l292 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 1920 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2200 1890 0 1 {name=l293 lab=mode_buf}
-C {lab_pin.sym} 2160 1920 0 0 {name=l294 lab=mode_inv}
+C {lab_pin.sym} 2200 1890 0 1 {name=l293 lab=imaging_buf}
+C {lab_pin.sym} 2160 1920 0 0 {name=l294 lab=imaging_inv}
 C {lab_pin.sym} 2200 1950 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 2200 1920 0 1 {name=l296 lab=vss}
 T {drives the img load} 2390 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 1920 0 0 {name=M75 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 1890 0 1 {name=l297 lab=vdd}
-C {lab_pin.sym} 2340 1920 0 0 {name=l298 lab=mode_inv}
+C {lab_pin.sym} 2340 1920 0 0 {name=l298 lab=imaging_inv}
 C {lab_pin.sym} 2380 1950 0 1 {name=l299 lab=img}
 C {lab_pin.sym} 2380 1920 0 1 {name=l300 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 1920 0 0 {name=M76 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 1890 0 1 {name=l301 lab=img}
-C {lab_pin.sym} 2520 1920 0 0 {name=l302 lab=mode_inv}
+C {lab_pin.sym} 2520 1920 0 0 {name=l302 lab=imaging_inv}
 C {lab_pin.sym} 2560 1950 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 2560 1920 0 1 {name=l304 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 1920 0 0 {name=M77 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 1890 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 2700 1920 0 0 {name=l306 lab=mode_buf}
+C {lab_pin.sym} 2700 1920 0 0 {name=l306 lab=imaging_buf}
 C {lab_pin.sym} 2740 1950 0 1 {name=l307 lab=img_b}
 C {lab_pin.sym} 2740 1920 0 1 {name=l308 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 1920 0 0 {name=M78 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 1890 0 1 {name=l309 lab=img_b}
-C {lab_pin.sym} 2880 1920 0 0 {name=l310 lab=mode_buf}
+C {lab_pin.sym} 2880 1920 0 0 {name=l310 lab=imaging_buf}
 C {lab_pin.sym} 2920 1950 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 2920 1920 0 1 {name=l312 lab=vss}
