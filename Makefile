@@ -8,9 +8,9 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlist stimulus layout stage test sim signoff logic flow crossed noise-breakdown cost clean
+.PHONY: all setup netlist stimulus layout cosim gatelevel stage test sim signoff logic flow crossed noise-breakdown cost clean
 
-all: netlist stimulus layout
+all: netlist stimulus layout cosim
 
 setup: build/.setup
 
@@ -29,6 +29,27 @@ build/lvs/%.spice: cells/%.sch
 build/sim/%.spice: build/lvs/%.spice tools/wireload.py $(wildcard cells/*.wires)
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/wireload.py $< $@ $(if $(wildcard cells/$*.wires),--wires cells/$*.wires)
+
+# stage_ctrl's rtl for d_cosim, which reads the clock in nanoseconds
+cosim: build/sim/stage_ctrl.vvp
+
+build/sim/stage_ctrl.vvp: rtl/stage_ctrl.sv
+	@mkdir -p $(dir $@)
+	echo '+timescale+1ns/1ps' > build/sim/stage_ctrl.cf
+	iverilog -g2012 -c build/sim/stage_ctrl.cf -o $@ $<
+
+# the routed stage_ctrl as the kit's standard cells, for the cost comparison in the README
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+GATE_PORTS := vdd vss clk rst_n mode latched0 latched1 latched2 latched3 latched4 latched5 code0 code1 code2 img preset ready
+
+gatelevel: build/sim/stage_ctrl_gates.spice
+
+build/flow/stage_ctrl/final.v build/flow/stage_ctrl/final.spef &: rtl/stage_ctrl.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+build/sim/stage_ctrl_gates.spice: build/flow/stage_ctrl/final.v build/flow/stage_ctrl/final.spef tools/gatelevel.py
+	$(PYTHON) tools/gatelevel.py build/flow/stage_ctrl/final.v build/flow/stage_ctrl/final.spef $@ \
+		--kit $(KIT_CELLS) --ports "$(GATE_PORTS)"
 
 stimulus: $(BENCHES:%=build/stim/%.sp) build/stim/loop_frozen.sp build/stim/noise_frozen.sp
 

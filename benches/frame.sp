@@ -1,5 +1,8 @@
 * common testbench frame: supplies, references, mode, reset, next stage
 
+* stage_ctrl's rtl as make compiles it, for the d_cosim device of spice/stage_ctrl.sp
+.model stage_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/stage_ctrl.vvp"] delay=1p
+
 .param per = {mode > 0.5 ? 100n : 400n}
 .param ramp = 200n
 
@@ -29,3 +32,9 @@ xnext vddn 0 xdut.xcore.phi2 xdut.xcore.phi2_b next_early voutp voutn vcmn nexts
 * the clock period as a node, for control scripts
 vperiod period_node 0 {per}
 rperiod period_node 0 1meg
+
+* stage code and ready, each loaded as a next stage's logic input would load it
+cload_code0 code0 0 5f
+cload_code1 code1 0 5f
+cload_code2 code2 0 5f
+cload_ready ready 0 5f

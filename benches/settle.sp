@@ -5,7 +5,7 @@ tenpull settling testbench
 .include benches/nextstage.sp
 .include benches/frame.sp
 .include build/stim/settle.sp
-xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
+xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn code0 code1 code2 ready tenpull
 
 * the settling instant is read between time points, so the vfine corners of the stimulus
 * put one every per/100 through each timed hold, and ngspice adds three more between them

@@ -4,7 +4,7 @@ tenpull start-up testbench
 .include benches/nextstage.sp
 .include benches/frame.sp
 .include build/stim/startup.sp
-xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
+xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn code0 code1 code2 ready tenpull
 
 * a level shift of 10 mV at 1.7 V has a still band of 50 uV, below what the default
 * tolerance resolves on nodes that swing by a volt

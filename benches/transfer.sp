@@ -5,7 +5,7 @@ tenpull transfer testbench
 .include benches/nextstage.sp
 .include benches/frame.sp
 .include build/stim/transfer.sp
-xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull
+xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn code0 code1 code2 ready tenpull
 
 .options klu
 .tran 0.1n {tstop} 0 {per/25} uic

@@ -18,6 +18,7 @@ SNAPSHOT_BEFORE_EDGE = 3e-9
 OTA = "xdut.xcore.xota."
 CDAC = "xdut.xcore.xcdac."
 SAMPLER = "xdut.xcore.xsampler."
+CONTROL = "xdut.xcore.xcontrol."
 
 
 @dataclass(frozen=True)
@@ -44,9 +45,14 @@ TIES = (
     Tie("cm1s", mean(OTA + "x1p", OTA + "x1n")),
     Tie("cm2s", mean("voutp", "voutn")),
     Tie(SAMPLER + "botp"),
-) + tuple(Tie(f"{CDAC}store{line}") for line in range(1, 7))
+) + tuple(Tie(f"{CDAC}store{line}") for line in range(1, 7)) + tuple(
+    # stage_ctrl restarts in an operating point, so its output lines are held too
+    Tie(f"{CONTROL}{line}_line") for line in ("code0", "code1", "code2", "img", "preset", "ready")
+)
 
-OBSERVED = ("voutp", "voutn", OTA + "x1p", OTA + "x1n")
+# the preset and mode lines as the amplifier and bias generator see them
+LOGIC_LEVELS = ("xdut.xcore.pre", "xdut.xcore.img")
+OBSERVED = ("voutp", "voutn", OTA + "x1p", OTA + "x1n") + LOGIC_LEVELS
 
 SOURCES = (
     ("vsupply", "vdd_drive"),
@@ -106,13 +112,12 @@ def volts(node):
 
 def network(bench):
     lines = ["* stage with its amplifier inputs and cmfb loops open for ac"]
-    lines.append(
-        "xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn"
-        " sump sumn gate_p gate_n cm1s cm1g cm2s cm2g tenpull_open"
-    )
-    lines.append(".subckt tenpull_open vdd vss vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn")
+    ports = "vdd vss vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn code0 code1 code2 ready"
+    lines.append(f"xdut {ports.replace('vss', '0', 1)}")
+    lines.append("+ sump sumn gate_p gate_n cm1s cm1g cm2s cm2g tenpull_open")
+    lines.append(f".subckt tenpull_open {ports}")
     lines.append("+ sump sumn gate_p gate_n cm1s cm1g cm2s cm2g")
-    lines.append("xcore vdd vss vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn")
+    lines.append(f"xcore {ports}")
     lines.append("+ sump sumn gate_p gate_n cm1s cm1g cm2s cm2g tenpull_core")
     lines.append(".ends tenpull_open")
     lines.append("* breaks, closed for dc")

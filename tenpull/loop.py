@@ -177,6 +177,23 @@ def operating_point_error(folder, bench, index, time, period, transient):
     return worst
 
 
+def logic_levels(folder, bench, period, transient):
+    """The preset and mode lines in each frozen operating point, which must keep their transient levels."""
+    names = [f"v({node})" for node in frozen.LOGIC_LEVELS]
+    levels = {}
+    for index, (label, time) in enumerate(frozen.snapshots(bench)):
+        point = raw.load(folder / f"{bench}_op{index}.raw", names)
+        for name in names:
+            expected = measure.sample(transient["time"], transient[name], time.value(period))
+            if abs(float(point[name][0]) - expected) > OP_LIMIT:
+                raise ValueError(f"{name} is {float(point[name][0]):.3f} V in the operating point at {label}, "
+                                 f"{expected:.3f} V in the transient")
+        levels[label] = [float(point[name][0]) for name in names]
+    print("* pre and img in the operating points: " + ", ".join(
+        f"{label} {pre:.3f} V and {img:.3f} V" for label, (pre, img) in levels.items()))
+    return levels
+
+
 def transient_of(folder, bench):
     names = ["time"] + [f"v({node})" for node in frozen.saved_nodes()]
     return raw.load(folder / f"{bench}_tran.raw", names)
@@ -205,6 +222,7 @@ def figures(folder, mode):
             # with this cmfb open, the cf loop through the other stage has a gain far above one
             unstable = ratio[0].real < 0
             cm_margins[f"{loop} {label}"] = measure.phase_margin(freq, ratio, open_loop_unstable=unstable)[1]
+    logic_levels(folder, "loop", period, transient)
     label, op_error = measure.worst(op_errors)
     if op_error > OP_LIMIT:
         raise ValueError(f"operating point at {label} is {op_error * 1e3:.2f} mV from the transient")

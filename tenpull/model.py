@@ -119,7 +119,8 @@ def deck(folder, name, mode, env, body):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'tenpull.sp'}",
         f".include {ROOT / 'benches' / 'nextstage.sp'}",
-        f".include {ROOT / 'benches' / 'frame.sp'}",
+        # signoff fills in $ROOT only in its own decks, so the frame is copied in with the root
+        (ROOT / "benches" / "frame.sp").read_text().replace("$ROOT", str(ROOT)),
     ]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines + body + [".end"]) + "\n")
@@ -135,6 +136,9 @@ def ngspice(path):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
                                 stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
     text = log.read_text(errors="replace")
+    # a d_cosim device that cannot load its model only warns, and the run goes on without logic
+    if "Unable to open input file" in text or "co-simulator input counts" in text:
+        raise RuntimeError(f"{path.name}: the stage_ctrl model did not load")
     if result.returncode != 0 or "Total analysis time" not in text:
         tail = "\n".join(text.splitlines()[-15:])
         raise RuntimeError(f"{path.name} failed (exit {result.returncode}):\n{tail}")
@@ -250,7 +254,7 @@ def step_run(folder, mode, env):
     (folder / "steps_stimulus.sp").write_text("\n".join(steps_stimulus(timeline)) + "\n")
     body = [
         f".include {folder / 'steps_stimulus.sp'}",
-        "xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull",
+        "xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn code0 code1 code2 ready tenpull",
         "vtight tight_node 0 {ttight}",
         "rtight tight_node 0 1meg",
         ".options klu",
@@ -322,7 +326,7 @@ def transfer_residues(folder, env):
     folder.mkdir(parents=True, exist_ok=True)
     body = [
         f".include {ROOT / 'build' / 'stim' / 'transfer.sp'}",
-        "xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn tenpull",
+        "xdut vdd 0 vinp vinn clk vrefp vrefn t1 t2 t3 t4 t5 t6 mode rst_n voutp voutn code0 code1 code2 ready tenpull",
         ".options klu",
         ".tran 0.1n {tstop} 0 {per/25} uic",
         ".save v(voutp) v(voutn) v(xnext.tp) v(xnext.bp) v(xnext.tn) v(xnext.bn)",

@@ -12,13 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-from tenpull import loop, measure, post, raw
+from tenpull import loop, measure, post, raw, schedule
 
 GAIN = 4.0
 CF_OVER_CS = loop.CF_UNITS / loop.CS_UNITS
 
 
-def figures(folder):
+def figures(folder, mode):
+    loop.logic_levels(folder, "noise", schedule.period(mode), loop.transient_of(folder, "noise"))
     hold = raw.load(folder / "noise_hold.raw", ["frequency", "onoise_spectrum"])
     track = raw.load(folder / "noise_track.raw", ["frequency", "onoise_spectrum"])
     voltage = raw.load(folder / "noise_dm_v.raw", loop.probes("dm"))
@@ -36,7 +37,8 @@ def figures(folder):
 
 def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    return post.report("noise", lambda: figures(folder))
+    mode = int(float(post.require(os.environ, "SIGNOFF_MODE")))
+    return post.report("noise", lambda: figures(folder, mode))
 
 
 if __name__ == "__main__":
