@@ -22,13 +22,33 @@ The amplifier is a two-stage push-pull OTA with cascode compensation, complement
                         +----^-----------------^-----------+     (0.5 pF a side)
                              |                 |
                         +----+-----+      +----+------------------+
-   clk, rst_n, mode --->|  clkgen  |      | bias: constant-gm,    |
+                clk --->|  clkgen  |      | bias: constant-gm,    |
                         | phases,  |      | 4:1 mode mirror,      |
                         | pre, img |      | replica references    |
-                        +----------+      +-----------------------+
+                        +----^-----+      +-----------------------+
+                             | preset, img
+                        +----+-------------+
+   clk, rst_n, mode --->|    stage_ctrl    +--> code0..code2, ready
+   latched code ------->| (RTL in d_cosim) |
+                        +------------------+
 ```
 
-The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads.
+The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads. stage_ctrl runs in every transistor run as its RTL in ngspice's d_cosim (Control logic).
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vinp, vinn | input | Differential input, from 200 ohm a side |
+| clk | input | Bench clock, high to sample, 10 MHz (imaging) or 2.5 MHz (monitor) |
+| vrefp, vrefn | input | Reference pair, 1 V apart about vdd/2 |
+| t1 to t6 | input | Thermometer code, changing only within 0.5 ns after the clock falls |
+| mode | input | MODE pin, 1 for imaging, asynchronous to the clock |
+| rst_n | input | Active-low reset, asynchronous |
+| voutp, voutn | output | Held residue, loaded by the next stage's 0.5 pF a side |
+| code0 to code2 | output | Stage code k of the residue that the next stage holds, from stage_ctrl |
+| ready | output | High while the held residues are valid, from stage_ctrl |
+| vdd, vss | supply | 1.7 V to 1.9 V |
 
 Every refresh and preset switch of the OTA is a transmission gate, because a single nfet passing a PMOS-gate level, or about 0.8 V at a skewed cold corner, is nearly off at 1.7 V. Those that pass vbn2, vctl1, vctl2 and vcmo (0.76 to 0.85 V) have an LVT nfet, because at fs, -20 C and 1.7 V a standard gate of that size passed 0.81 V with a time constant near 60 ns. The summing nodes are reset by LVT switches and shorted to each other in the sample phase, so the kick of the previous conversion is gone before phi1e falls.
 
@@ -94,7 +114,7 @@ One attempt was made. The stage 1 CM pairs were sized to the input devices (20/0
 
 ## Control logic
 
-stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the stage code, applies the MODE pin between conversions, and times the preset and ready signals. It is not yet in the transistor runs, so MODE and rst_n still drive the analog blocks through buffers in clkgen.
+stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the stage code, applies the MODE pin between conversions, and times the preset and ready signals. It acts in every transistor run, where it drives the preset and mode lines of the analog blocks and the stage's code and ready ports.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -110,6 +130,16 @@ stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the st
 The MODE pin passes a two-stage synchroniser, and a new level is applied at a clock rise once it has been seen on two successive rises, so a pulse shorter than that is never applied. While the reset release passes its synchroniser, the applied mode is loaded from the synchronised pin, so the stage starts in the mode that the pin gives. The preset is asserted during reset and for four cycles after the release and after each applied change, and ready stays low for 40 cycles after either. ready also falls at once when the pin leaves the applied mode, through an asynchronously set flag, and rises again only after a whole conversion has run with the pin back, because the clock follows the pin and an excursion that is never applied still shortens the hold it spans.
 
 `make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. In the CI run of commit d22a59a the routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
+
+### In the transistor runs
+
+`spice/stage_ctrl.sp` runs the RTL in ngspice's d_cosim with Icarus, compiled by `make` into `build/sim/stage_ctrl.vvp` with a 1 ns time unit. The latched input is the CDAC's own code latch (code1 to code6), which is transparent while phi2 is low and holds from phi2 rising until phi2 falls. The input bridges switch at half supply with no unknown band, because an edge that passed through an unknown level would clock the flip-flops twice. Every bridge and the d_cosim device have 1 ps of delay in place of XSPICE's default 1 ns. Each output drives, through 1 kohm, a transistor buffer the size of a kit buf_1, so no ideal source meets an analog block. The preset and mode lines then pass the buffers in clkgen that drive the OTA's preset switches and the bias generator's mode switches. pre is high while preset is, and pre_b is its complement. In the testbenches each of code0 to code2 and ready is loaded with 5 fF, as a next stage's logic input would load it.
+
+With any XSPICE device in the circuit, ngspice lowers the transient tolerance trtol from 7 to 1 for the whole circuit, which doubled the iterations of the transfer testbench (Simulation time). `signoff/tenpull.toml` sets `xtrtol` to 7, so the analog part keeps the time-step control that it had before.
+
+An operating point restarts the d_cosim device. Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed. The loop and noise testbenches therefore tie the six buffer inputs to their transient levels through 1 GH, as they tie the capacitor-held nodes, which the 1 kohm in front of each buffer allows. Both testbenches fail if pre or img in a frozen operating point lies more than 1 mV from its transient level, and print both levels.
+
+The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises, so it ends at cycle 11 of the testbenches where rst_n alone ended it at cycle 4. The applied mode is monitor until that release.
 
 ## Model
 
@@ -150,13 +180,13 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 
 ## Testbenches
 
-Every transient starts from discharged capacitors with a 200 ns supply ramp and reset held for four clock cycles, and measures after cycle 30. The input arrives through 200 ohm a side, the clock and code through 50 ohm with 200 ps edges, and the references through 10 ohm. Each output is loaded by a bottom-plate transmission-gate sampler of 0.5 pF a side that tracks on the stage's hold phase. The code is driven as its complement from each clock rise until 0.5 ns after the next clock fall. The measurements are Python (`tenpull/`), reading the raw files that the decks write.
+Every transient starts from discharged capacitors with a 200 ns supply ramp and reset held for four clock cycles, and measures after cycle 30. The input arrives through 200 ohm a side, the clock and code through 50 ohm with 200 ps edges, and the references through 10 ohm. Each output is loaded by a bottom-plate transmission-gate sampler of 0.5 pF a side that tracks on the stage's hold phase, and each of code0 to code2 and ready by 5 fF. The code is driven as its complement from each clock rise until 0.5 ns after the next clock fall. The measurements are Python (`tenpull/`), reading the raw files that the decks write.
 
 | Testbench | Method | Figures |
 | --- | --- | --- |
 | transfer | 24 conversions: every level at the centre and both edges of its code range, and full scale at both ends, each full-scale residue also directly after the opposite one, read as the next stage holds them. A straight line fitted to the held residues against their ideal values gives the output offset, the gain error and the largest deviation about the line | err_mv, offset_mv, gain_error_pct, deviation_mv |
 | settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after the two predecessors. The run is at reltol 1e-4 from six cycles before the end of the warm-up, and has a time point every hundredth of a period through each timed hold | settle_ns, memory_mv |
-| loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection. The feedback factor is fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, apart from the OTA's own coupling from its outputs onto its input gates, and must lie in (0, 0.125]. dcgain_db is the differential gain from the gates at 10 kHz with the gate common mode solved out, and must lie within 1 dB of the gain of the current-injection run that the fit holds to the return ratio | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
+| loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes and stage_ctrl's output lines tied through 1 GH inductors, each loop broken with voltage and current injection. The feedback factor is fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, apart from the OTA's own coupling from its outputs onto its input gates, and must lie in (0, 0.125]. dcgain_db is the differential gain from the gates at 10 kHz with the gate common mode solved out, and must lie within 1 dB of the gain of the current-injection run that the fit holds to the return ratio | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
 | startup | 60 cycles from the supply ramp at reltol 1e-4, each level shift averaged over the second half of its sample phase. The testbench fails unless cycles 50 to 60 move by less than a tenth of each band, and the residue must also lie within 10 mV of its ideal value | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
 | power | Mean supply power over ten conversions | power_mw |
@@ -192,6 +222,19 @@ The logic and flow testbenches run no ngspice. In that run the logic testbench t
 The same testbenches do not always take the same CPU time. The runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s (over the aim of 30 minutes), 1647 s and 1629 s. The run of commit a75f71e, without the model testbench, the planted circuit fault and the flow, took 10,689 CPU seconds and 1390 s. The model testbench and the planted circuit fault add about 1,000 CPU seconds, and the flow one core for three to four minutes. No single run holds the wall time: the longest (start-up at ff_hot, 304 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and clgain.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
+
+### Cost of stage_ctrl in the transistor runs
+
+stage_ctrl was put into the transfer testbench at tt in imaging mode in two forms, and the runs below were made outside CI from the deck that `signoff sim` writes, one thread each, with signoff's start-up file. The gate level is the routed netlist of the flow as the kit's standard cells (88 cells, 1,182 devices), each net loaded with its total capacitance from the flow's SPEF, as `make gatelevel` writes it with `tools/gatelevel.py`. The first three ran side by side, and the last beside the gate-level run only.
+
+| stage_ctrl in the run | CPU s | Iterations | Accepted points | Rejected |
+| --- | ---: | ---: | ---: | ---: |
+| none, rst_n and MODE through the buffers of clkgen | 168.2 | 39,845 | 7,568 | 1,746 |
+| gate level in the kit's standard cells | 605.9 | 54,439 | 8,395 | 1,916 |
+| RTL in d_cosim, trtol lowered to 1 by ngspice | 353.4 | 82,997 | 16,767 | 5,819 |
+| RTL in d_cosim, xtrtol set to 7 | 153.7 | 41,770 | 7,836 | 1,740 |
+
+The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. Their residue errors (err_mv) lie between 1.06 and 1.29 mV. In the `signoff sim` run of the transfer testbench at tt on the present design, the imaging run took 155.0 s and 41,493 iterations, and the monitor run 161.8 s and 42,612 iterations.
 
 ## Documents
 
