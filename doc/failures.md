@@ -121,4 +121,4 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 
 **d_cosim doubled the cost of every run.** With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1. The transfer testbench at tt in imaging mode took 82,997 iterations against 39,845 without stage_ctrl. The sign-off configuration now sets xtrtol to 7, and the same run took 41,770 iterations.
 
-**An operating point lost the logic's state.** Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed, because the operating point restarts the d_cosim device. In the loop and noise testbenches that would have frozen the stage in monitor mode with the preset released. Each bridge now drives its buffer through 1 kohm, the loop and noise testbenches tie the buffer inputs to their transient levels, and both fail if pre or img moves by more than 1 mV.
+**An operating point lost the logic's state.** Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed, because Icarus cannot run a second time in the same ngspice process and the d_cosim device is left with no model. In the loop and noise testbenches that would have frozen the stage in monitor mode with the preset released. Each bridge now drives its buffer through 1 kohm, the loop and noise testbenches tie the buffer inputs to their transient levels, and both fail if pre or img moves by more than 1 mV.
