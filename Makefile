@@ -30,13 +30,16 @@ build/sim/%.spice: build/lvs/%.spice tools/wireload.py $(wildcard cells/*.wires)
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/wireload.py $< $@ $(if $(wildcard cells/$*.wires),--wires cells/$*.wires)
 
-# stage_ctrl's rtl for d_cosim, which reads the clock in nanoseconds
-cosim: build/sim/stage_ctrl.vvp
+# stage_ctrl's rtl for d_cosim, through verilator. vlnggen names its output after the
+# first .v source, of which there is none here, so it writes .so in its own folder
+cosim: build/sim/stage_ctrl.so
 
-build/sim/stage_ctrl.vvp: rtl/stage_ctrl.sv
-	@mkdir -p $(dir $@)
-	echo '+timescale+1ns/1ps' > build/sim/stage_ctrl.cf
-	iverilog -g2012 -c build/sim/stage_ctrl.cf -o $@ $<
+build/sim/stage_ctrl.so: rtl/stage_ctrl.sv spice/stage_ctrl_cosim.sv
+	@rm -rf build/sim/cosim && mkdir -p build/sim/cosim
+	cd build/sim/cosim && ngspice vlnggen -- -Wno-WIDTHEXPAND --top-module stage_ctrl_cosim \
+		$(CURDIR)/spice/stage_ctrl_cosim.sv $(CURDIR)/rtl/stage_ctrl.sv > vlnggen.log 2>&1
+	@test -s build/sim/cosim/.so || { tail -20 build/sim/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	mv build/sim/cosim/.so $@
 
 # the routed stage_ctrl as the kit's standard cells, for the cost comparison in the README
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,7 +1,7 @@
 * common testbench frame: supplies, references, mode, reset, next stage
 
-* stage_ctrl's rtl as make compiles it, for the d_cosim device of spice/stage_ctrl.sp
-.model stage_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/stage_ctrl.vvp"] delay=1p
+* stage_ctrl's rtl as make builds it, for the d_cosim device of spice/stage_ctrl.sp
+.model stage_ctrl_rtl d_cosim simulation="$ROOT/build/sim/stage_ctrl.so" delay=1p
 
 .param per = {mode > 0.5 ? 100n : 400n}
 .param ramp = 200n

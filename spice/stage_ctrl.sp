@@ -1,4 +1,4 @@
-* stage_ctrl, its rtl in icarus joined to the transistors by bridges
+* stage_ctrl, its rtl through verilator joined to the transistors by bridges
 
 .subckt stage_ctrl vdd vss clk rst_n mode latched0 latched1 latched2 latched3 latched4 latched5
 + code0 code1 code2 img preset ready
@@ -15,9 +15,9 @@ aoutputs [code2_d code1_d code0_d img_d preset_d ready_d]
 + [code2_bridge code1_bridge code0_bridge img_bridge preset_bridge ready_bridge] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-* each bridge drives its buffer through 1 kohm. the bridges restart in an operating point,
-* so the loop and noise testbenches hold the buffer inputs at their transient levels, which
-* an ideal bridge output would not allow
+* each bridge drives its buffer through 1 kohm. the logic restarts from its initial state in
+* an operating point, so the loop and noise testbenches hold the buffer inputs at their
+* transient levels, which an ideal bridge output would not allow
 rcode0 code0_bridge code0_line 1k
 rcode1 code1_bridge code1_line 1k
 rcode2 code2_bridge code2_line 1k

@@ -136,10 +136,8 @@ def ngspice(path):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
                                 stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
     text = log.read_text(errors="replace")
-    # a d_cosim device that cannot load its model only warns, and the run goes on without logic.
-    # icarus cannot run twice in one process, so the same warning after the first analysis is expected
-    first = text.split("No. of Data Rows", 1)[0]
-    if "Unable to open input file" in text or "co-simulator input counts" in first:
+    # a d_cosim device that cannot load its model may only warn, and the run goes on without logic
+    if "failed to load simulation" in text or "co-simulator" in text:
         raise RuntimeError(f"{path.name}: the stage_ctrl model did not load")
     if result.returncode != 0 or "Total analysis time" not in text:
         tail = "\n".join(text.splitlines()[-15:])

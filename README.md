@@ -133,11 +133,11 @@ The MODE pin passes a two-stage synchroniser, and a new level is applied at a cl
 
 ### In the transistor runs
 
-`spice/stage_ctrl.sp` runs the RTL in ngspice's d_cosim with Icarus, compiled by `make` into `build/sim/stage_ctrl.vvp` with a 1 ns time unit. The latched input is the CDAC's own code latch (code1 to code6), which is transparent while phi2 is low and holds from phi2 rising until phi2 falls. The input bridges switch at half supply with no unknown band, because an edge that passed through an unknown level would clock the flip-flops twice. Every bridge and the d_cosim device have 1 ps of delay in place of XSPICE's default 1 ns. Each output drives, through 1 kohm, a transistor buffer the size of a kit buf_1, so no ideal source meets an analog block. The preset and mode lines then pass the buffers in clkgen that drive the OTA's preset switches and the bias generator's mode switches. pre is high while preset is, and pre_b is its complement. In the testbenches each of code0 to code2 and ready is loaded with 5 fF, as a next stage's logic input would load it.
+`spice/stage_ctrl.sp` runs the RTL in ngspice's d_cosim through Verilator, built by `make` with ngspice's vlnggen into `build/sim/stage_ctrl.so`. The wrapper `spice/stage_ctrl_cosim.sv` gathers the ports into one input and one output vector, because vlnggen takes the ports of the top module in its own order. The latched input is the CDAC's own code latch (code1 to code6), which is transparent while phi2 is low and holds from phi2 rising until phi2 falls. The input bridges switch at half supply with no unknown band, because an edge that passed through an unknown level would clock the flip-flops twice. Every bridge and the d_cosim device have 1 ps of delay in place of XSPICE's default 1 ns. Each output drives, through 1 kohm, a transistor buffer the size of a kit buf_1, so no ideal source meets an analog block. The preset and mode lines then pass the buffers in clkgen that drive the OTA's preset switches and the bias generator's mode switches. pre is high while preset is, and pre_b is its complement. In the testbenches each of code0 to code2 and ready is loaded with 5 fF, as a next stage's logic input would load it.
 
 With any XSPICE device in the circuit, ngspice lowers the transient tolerance trtol from 7 to 1 for the whole circuit, which doubled the iterations of the transfer testbench (Simulation time). `signoff/tenpull.toml` sets `xtrtol` to 7, so the analog part keeps the time-step control that it had before.
 
-Icarus cannot run twice in one ngspice process ("This VVP simulation has already run and can not be reused"), so in an operating point after the transient the d_cosim device has no model. Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed. The loop and noise testbenches therefore tie the six buffer inputs to their transient levels through 1 GH, as they tie the capacitor-held nodes, which the 1 kohm in front of each buffer allows. Both testbenches fail if pre or img in a frozen operating point lies more than 1 mV from its transient level, and print both levels.
+An operating point after the transient starts the logic again from its initial state. Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed. The loop and noise testbenches therefore tie the six buffer inputs to their transient levels through 1 GH, as they tie the capacitor-held nodes, which the 1 kohm in front of each buffer allows. Both testbenches fail if pre or img in a frozen operating point lies more than 1 mV from its transient level, and print both levels.
 
 The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises, so it ends at cycle 11 of the testbenches where rst_n alone ended it at cycle 4. The applied mode is monitor until that release.
 
@@ -176,7 +176,7 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, `make gatelevel` writes its routed netlist as the kit's standard cells in SPICE (`build/sim/stage_ctrl_gates.spice`, for the cost comparison only, running the flow first if its netlist is missing), and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, `make gatelevel` writes its routed netlist as the kit's standard cells in SPICE (`build/sim/stage_ctrl_gates.spice`, for the cost comparison only, running the flow first if its netlist is missing), and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
@@ -231,10 +231,10 @@ stage_ctrl was put into the transfer testbench at tt in imaging mode in two form
 | --- | ---: | ---: | ---: | ---: |
 | none, rst_n and MODE through the buffers of clkgen | 168.2 | 39,845 | 7,568 | 1,746 |
 | gate level in the kit's standard cells | 605.9 | 54,439 | 8,395 | 1,916 |
-| RTL in d_cosim, trtol lowered to 1 by ngspice | 353.4 | 82,997 | 16,767 | 5,819 |
-| RTL in d_cosim, xtrtol set to 7 | 153.7 | 41,770 | 7,836 | 1,740 |
+| RTL in d_cosim with Icarus, trtol lowered to 1 by ngspice | 353.4 | 82,997 | 16,767 | 5,819 |
+| RTL in d_cosim with Icarus, xtrtol set to 7 | 153.7 | 41,770 | 7,836 | 1,740 |
 
-The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. Their residue errors (err_mv) lie between 1.06 and 1.29 mV. In the `signoff sim` run of the transfer testbench at tt on the present design, the imaging run took 155.0 s and 41,493 iterations, and the monitor run 161.8 s and 42,612 iterations.
+The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. It runs through Verilator rather than Icarus, because Icarus cannot run a second time in one ngspice process, which the loop and noise testbenches need (Design failures, Logic in the transistor runs). In the `signoff sim` run of the transfer testbench at tt on the present design, the imaging run took 155.0 s and 41,493 iterations, and the monitor run 161.8 s and 42,612 iterations.
 
 ## Documents
 

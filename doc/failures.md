@@ -113,12 +113,14 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 
 ## Logic in the transistor runs
 
-**The RTL did not run under d_cosim.** Compiled with Icarus's default time unit of 1 s, a test module bridged into ngspice never saw a clock edge and kept its outputs at zero. The RTL is now compiled with a 1 ns unit and 1 ps precision (`build/sim/stage_ctrl.vvp`).
+**The RTL did not run under d_cosim.** Compiled with Icarus's default time unit of 1 s, a test module bridged into ngspice never saw a clock edge and kept its outputs at zero. A 1 ns unit cured that, and the stage now runs the RTL through Verilator for the reason below.
 
 **A slow clock edge counted twice.** With the input bridge's unknown band between 0.6 V and 1.2 V, one rising edge of 1 ns reached the test module as two rising edges, 0 to unknown and unknown to 1, which would clock every flip-flop twice. The input bridges now switch at half supply with no unknown band.
 
-**The logic model did not load, and ngspice only warned.** The path to the compiled RTL in the stage_ctrl netlist was left as $ROOT, which signoff fills in only in a testbench deck, so the d_cosim device ran with no model, and ngspice gave a warning of mismatched input and output counts and went on. The device's model line now sits in the testbench frame, where signoff copies the compiled RTL into each run, and the model testbench, which writes its own decks, fills in the path itself and fails on that warning.
+**The logic model did not load, and ngspice only warned.** The path to the compiled RTL in the stage_ctrl netlist was left as $ROOT, which signoff fills in only in a testbench deck, so the d_cosim device ran with no model, and ngspice gave a warning of mismatched input and output counts and went on. The device's model line now sits in the testbench frame, and the model testbench, which writes its own decks, fills in the path itself and fails on that warning.
+
+**Icarus could not run twice in one ngspice process.** In the loop and noise testbenches each operating point after the transient loads the d_cosim device again. Icarus answered "This VVP simulation has already run and can not be reused", the device warned of mismatched input and output counts, and signoff voided every run of both testbenches at tt. The RTL now runs through Verilator, which starts a fresh model in each analysis without a warning.
 
 **d_cosim doubled the cost of every run.** With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1. The transfer testbench at tt in imaging mode took 82,997 iterations against 39,845 without stage_ctrl. The sign-off configuration now sets xtrtol to 7, and the same run took 41,770 iterations.
 
-**An operating point lost the logic's state.** Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed, because Icarus cannot run a second time in the same ngspice process and the d_cosim device is left with no model. In the loop and noise testbenches that would have frozen the stage in monitor mode with the preset released. Each bridge now drives its buffer through 1 kohm, the loop and noise testbenches tie the buffer inputs to their transient levels, and both fail if pre or img moves by more than 1 mV.
+**An operating point lost the logic's state.** Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed, because each analysis starts the logic again from its initial state. In the loop and noise testbenches that would have frozen the stage in monitor mode with the preset released. Each bridge now drives its buffer through 1 kohm, the loop and noise testbenches tie the buffer inputs to their transient levels, and both fail if pre or img moves by more than 1 mV.
