@@ -234,7 +234,7 @@ stage_ctrl was put into the transfer testbench at tt in imaging mode in two form
 | RTL in d_cosim with Icarus, trtol lowered to 1 by ngspice | 353.4 | 82,997 | 16,767 | 5,819 |
 | RTL in d_cosim with Icarus, xtrtol set to 7 | 153.7 | 41,770 | 7,836 | 1,740 |
 
-The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. It runs through Verilator rather than Icarus, because Icarus cannot run a second time in one ngspice process, which the loop and noise testbenches need (Design failures, Logic in the transistor runs). In the `signoff sim` run of the transfer testbench at tt on the present design, the imaging run took 155.0 s and 41,493 iterations, and the monitor run 161.8 s and 42,612 iterations.
+The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. It runs through Verilator rather than Icarus, because Icarus cannot run a second time in one ngspice process, which the loop and noise testbenches need (Design failures, Logic in the transistor runs). In `signoff sim` runs of the transfer testbench at tt on the present design, the imaging run took 41,493 iterations and the monitor run 42,612, with the RTL through Icarus and through Verilator alike, and the figures agreed to the last digit.
 
 ## Documents
 
