@@ -139,7 +139,7 @@ With any XSPICE device in the circuit, ngspice lowers the transient tolerance tr
 
 An operating point after the transient starts the logic again from its initial state. Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed. The loop and noise testbenches therefore tie the six buffer inputs to their transient levels through 1 GH, as they tie the capacitor-held nodes, which the 1 kohm in front of each buffer allows. Both testbenches fail if pre or img in a frozen operating point lies more than 1 mV from its transient level, and print both levels.
 
-The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises, so it ends at cycle 11 of the testbenches where rst_n alone ended it at cycle 4. The applied mode is monitor until that release.
+The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises. In the testbenches rst_n rises with the fourth clock rise, and at tt in imaging mode pre fell at 1.0006 us, on the tenth clock rise, where rst_n alone ended the preset at the fourth. The applied mode is monitor until the release, so an imaging start-up also steps the bias from monitor to imaging currents at the release.
 
 ## Model
 
