@@ -90,6 +90,36 @@ The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked c
 
 signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. Both planted faults are caught in the same run, each planted in a copy of the project (faults check passed in 130 s). The layout fault, which moves the output buses beside the summing-node buses, fails function_tt at 56.4 mV. The circuit fault, which leaves the n side of CF with one unit cell where the p side has two, lowers the feedback factor that the model takes (0.081 against 0.105 at tt, from the loop testbench's fit on a faulted copy outside CI) and fails function_tt at 333.0 mV.
 
+### With stage_ctrl in the transistor runs
+
+Once stage_ctrl acted in the transistor runs, every testbench of `signoff/tenpull.toml` was run once at tt with `signoff sim`, outside CI, with the OTA extracted. Every row met its limit at tt, and the noise estimate (stretch) still misses. The other corners and the planted faults have not been run on this design.
+
+| Row | Limit | At tt | Where |
+| --- | --- | --- | --- |
+| function_tt and function | at most 10 mV | 1.02 mV | imaging |
+| settle_img | at most 40 ns | 25.6 ns | imaging |
+| settle_mon | at most 160 ns | 77.4 ns | monitor |
+| memory | at most 1 mV | 0.163 mV | imaging |
+| phase_margin | at least 55 deg | 67.0 deg | imaging |
+| cm_phase_margin | at least 55 deg | 77.5 deg | monitor |
+| cm_loop_gain | at most 0.5 | 0.207 | imaging |
+| dc_gain | at least 66 dB | 76.4 dB | monitor |
+| startup_level_shift | at most 40 cycles | 28 cycles | imaging (16 in monitor) |
+| startup_residue | at most 40 cycles | 11 cycles | both modes |
+| gain_mismatch | at most 1% | 0.080% | monitor, sample 3 |
+| power_img | at most 4 mW | 2.150 mW | imaging |
+| power_mon | at most 1.2 mW | 0.545 mW | monitor |
+| clgain_power_img | at most 4 mW | 2.60 mW | sample 11 |
+| clgain_power_mon | at most 1.2 mW | 0.691 mW | sample 11 |
+| bias_startup | at most 1 us | 0.0009 us | monitor, 200 ns ramp |
+| noise (stretch) | at most 200 uV | 332 uV, missed | imaging |
+| model_agreement | at most 2 mV | 0.416 mV | imaging |
+| sfdr (stretch) | at least 70 dB | 78.7 dB | imaging, from the model |
+| logic_bench and logic_reset | 0 | 0 and 0 | |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 7.75 ns, 0.114 ns | |
+
+The imaging start-up now settles its level shifts by cycle 28 at tt, against 25 cycles at ss_hot in the CI run above, because the preset ends six cycles later and the bias steps from monitor to imaging currents at the reset release (Control logic). That leaves less margin against 40 cycles at the slow corners, which have not been run. The held residue settles by cycle 11, well before the testbenches measure from cycle 30. The power rows of the mismatch samples moved (2.60 mW against 2.37 mW at worst in imaging mode), as did gain_mismatch (0.080% against 0.067%), because the 24 transistors of stage_ctrl's buffers come first in the stage's netlist and take mismatch draws of their own, so each fixed-seed sample gives the other devices other draws.
+
 ### What moved
 
 Against the CI runs of commits 6b72655 and 5bce99c, which gave the same figures, three changes moved the figures. Each change was also run alone at some corners with `signoff sim`, outside CI, and those runs give the split below.
@@ -235,6 +265,20 @@ stage_ctrl was put into the transfer testbench at tt in imaging mode in two form
 | RTL in d_cosim with Icarus, xtrtol set to 7 | 153.7 | 41,770 | 7,836 | 1,740 |
 
 The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. It runs through Verilator rather than Icarus, because Icarus cannot run a second time in one ngspice process, which the loop and noise testbenches need (Design failures, Logic in the transistor runs). In `signoff sim` runs of the transfer testbench at tt on the present design, the imaging run took 41,493 iterations and the monitor run 42,612, with the RTL through Icarus and through Verilator alike, and the figures agreed to the last digit.
+
+The runs at tt of the table under Results (With stage_ctrl in the transistor runs) cost what is listed below, with six to eight runs on the machine. Where CI runs a testbench at tt only (power, clgain, model), the iterations can be set beside the table above. Those of power rose by 3.5%, of clgain by 4.6% and of model by 2.4%. The other testbenches made about as many iterations for each run as the average over the corners in CI.
+
+| Testbench | Runs | CPU s | Largest run s | Accepted points | Rejected | Iterations |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| clgain | 24 | 1909 | 98 | 116835 | 25496 | 642612 |
+| startup | 2 | 603 | 314 | 42818 | 16018 | 219471 |
+| model | 5 | 717 | 162 | 39377 | 9244 | 211392 |
+| settle | 2 | 393 | 202 | 27073 | 7269 | 127794 |
+| loop | 2 | 297 | 152 | 9543 | 2078 | 68263 |
+| noise | 2 | 239 | 125 | 8763 | 1943 | 50495 |
+| transfer | 2 | 208 | 110 | 16083 | 3370 | 84105 |
+| power | 2 | 171 | 93 | 11700 | 2435 | 61702 |
+| bias_startup | 4 | 11 | 5 | 42553 | 4 | 85584 |
 
 ## Documents
 
