@@ -271,8 +271,8 @@ The runs at tt of the table under Results (With stage_ctrl in the transistor run
 | Testbench | Runs | CPU s | Largest run s | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
 | clgain | 24 | 1909 | 98 | 116835 | 25496 | 642612 |
-| startup | 2 | 603 | 314 | 42818 | 16018 | 219471 |
 | model | 5 | 717 | 162 | 39377 | 9244 | 211392 |
+| startup | 2 | 603 | 314 | 42818 | 16018 | 219471 |
 | settle | 2 | 393 | 202 | 27073 | 7269 | 127794 |
 | loop | 2 | 297 | 152 | 9543 | 2078 | 68263 |
 | noise | 2 | 239 | 125 | 8763 | 1943 | 50495 |
