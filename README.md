@@ -22,13 +22,33 @@ The amplifier is a two-stage push-pull OTA with cascode compensation, complement
                         +----^-----------------^-----------+     (0.5 pF a side)
                              |                 |
                         +----+-----+      +----+------------------+
-   clk, rst_n, mode --->|  clkgen  |      | bias: constant-gm,    |
+                clk --->|  clkgen  |      | bias: constant-gm,    |
                         | phases,  |      | 4:1 mode mirror,      |
                         | pre, img |      | replica references    |
-                        +----------+      +-----------------------+
+                        +----^-----+      +-----------------------+
+                             | preset, img
+                        +----+-------------+
+   clk, rst_n, mode --->|    stage_ctrl    +--> code0..code2, ready
+   latched code ------->| (RTL in d_cosim) |
+                        +------------------+
 ```
 
-The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads.
+The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads. stage_ctrl runs in every transistor run as its RTL in ngspice's d_cosim (Control logic).
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vinp, vinn | input | Differential input, from 200 ohm a side |
+| clk | input | Bench clock, high to sample, 10 MHz (imaging) or 2.5 MHz (monitor) |
+| vrefp, vrefn | input | Reference pair, 1 V apart about vdd/2 |
+| t1 to t6 | input | Thermometer code, changing only within 0.5 ns after the clock falls |
+| mode | input | MODE pin, 1 for imaging, asynchronous to the clock |
+| rst_n | input | Active-low reset, asynchronous |
+| voutp, voutn | output | Held residue, loaded by the next stage's 0.5 pF a side |
+| code0 to code2 | output | Stage code k of the residue that the next stage holds, from stage_ctrl |
+| ready | output | High while the held residues are valid, from stage_ctrl |
+| vdd, vss | supply | 1.7 V to 1.9 V |
 
 Every refresh and preset switch of the OTA is a transmission gate, because a single nfet passing a PMOS-gate level, or about 0.8 V at a skewed cold corner, is nearly off at 1.7 V. Those that pass vbn2, vctl1, vctl2 and vcmo (0.76 to 0.85 V) have an LVT nfet, because at fs, -20 C and 1.7 V a standard gate of that size passed 0.81 V with a time constant near 60 ns. The summing nodes are reset by LVT switches and shorted to each other in the sample phase, so the kick of the previous conversion is gone before phi1e falls.
 
@@ -72,6 +92,36 @@ signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF P
 
 A second circuit fault and a logic fault were planted later, and have not yet been through CI. Each was checked outside CI on commit a591d6e, with `signoff sim signoff/tenpull.toml BENCH --corner tt` on a copy of the project with the patch applied and the fault's build command run, against the same run without the patch. The circuit fault swaps img and img_b on the transmission gates that switch three of the four units of the bias generator's mode mirror, so monitor mode runs all four units and imaging mode one. It fails power_mon at 2.09 mW, against 0.545 mW without it, and power_img falls from 2.15 to 0.60 mW. The logic fault applies a MODE level that stage_ctrl's synchroniser has seen at a single rise. It fails logic_bench with 2 failed checks, against none without it, one for each excursion of the logic testbench that holds the pin across a single rise. `signoff run signoff/tenpull.toml --only faults` was also started, but it first runs the whole spec check without any fault, and it was stopped before it reached the two new faults. In it the two earlier faults failed function_tt at 333.0 and 56.4 mV, as above.
 
+### With stage_ctrl in the transistor runs
+
+Once stage_ctrl acted in the transistor runs, every testbench of `signoff/tenpull.toml` was run once at tt with `signoff sim`, outside CI, with the OTA extracted. Every row met its limit at tt, and the noise estimate (stretch) still misses. The other corners and the planted faults have not been run on this design.
+
+| Row | Limit | At tt | Where |
+| --- | --- | --- | --- |
+| function_tt and function | at most 10 mV | 1.02 mV | imaging |
+| settle_img | at most 40 ns | 25.6 ns | imaging |
+| settle_mon | at most 160 ns | 77.4 ns | monitor |
+| memory | at most 1 mV | 0.163 mV | imaging |
+| phase_margin | at least 55 deg | 67.0 deg | imaging |
+| cm_phase_margin | at least 55 deg | 77.5 deg | monitor |
+| cm_loop_gain | at most 0.5 | 0.207 | imaging |
+| dc_gain | at least 66 dB | 76.4 dB | monitor |
+| startup_level_shift | at most 40 cycles | 28 cycles | imaging (16 in monitor) |
+| startup_residue | at most 40 cycles | 11 cycles | both modes |
+| gain_mismatch | at most 1% | 0.080% | monitor, sample 3 |
+| power_img | at most 4 mW | 2.150 mW | imaging |
+| power_mon | at most 1.2 mW | 0.545 mW | monitor |
+| clgain_power_img | at most 4 mW | 2.60 mW | sample 11 |
+| clgain_power_mon | at most 1.2 mW | 0.691 mW | sample 11 |
+| bias_startup | at most 1 us | 0.0009 us | monitor, 200 ns ramp |
+| noise (stretch) | at most 200 uV | 332 uV, missed | imaging |
+| model_agreement | at most 2 mV | 0.416 mV | imaging |
+| sfdr (stretch) | at least 70 dB | 78.7 dB | imaging, from the model |
+| logic_bench and logic_reset | 0 | 0 and 0 | |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 7.75 ns, 0.114 ns | |
+
+The imaging start-up now settles its level shifts by cycle 28 at tt, against 25 cycles at ss_hot in the CI run above, because the preset ends six cycles later and the bias steps from monitor to imaging currents at the reset release (Control logic). That leaves less margin against 40 cycles at the slow corners, which have not been run. The held residue settles by cycle 11, well before the testbenches measure from cycle 30. The power rows of the mismatch samples moved (2.60 mW against 2.37 mW at worst in imaging mode), as did gain_mismatch (0.080% against 0.067%), because the 24 transistors of stage_ctrl's buffers come first in the stage's netlist and take mismatch draws of their own, so each fixed-seed sample gives the other devices other draws.
+
 ### What moved
 
 Against the CI runs of commits 6b72655 and 5bce99c, which gave the same figures, three changes moved the figures. Each change was also run alone at some corners with `signoff sim`, outside CI, and those runs give the split below.
@@ -96,7 +146,7 @@ The first attempt sized the stage 1 CM pairs to the input devices (20/0.3 and 24
 
 ## Control logic
 
-stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the stage code, applies the MODE pin between conversions, and times the preset and ready signals. It is not yet in the transistor runs, so MODE and rst_n still drive the analog blocks through buffers in clkgen.
+stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the stage code, applies the MODE pin between conversions, and times the preset and ready signals. It acts in every transistor run, where it drives the preset and mode lines of the analog blocks and the stage's code and ready ports.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -112,6 +162,16 @@ stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the st
 The MODE pin passes a two-stage synchroniser, and a new level is applied at a clock rise once it has been seen on two successive rises, so a pulse shorter than that is never applied. While the reset release passes its synchroniser, the applied mode is loaded from the synchronised pin, so the stage starts in the mode that the pin gives. The preset is asserted during reset and for four cycles after the release and after each applied change, and ready stays low for 40 cycles after either. ready also falls at once when the pin leaves the applied mode, through an asynchronously set flag, and rises again only after a whole conversion has run with the pin back, because the clock follows the pin and an excursion that is never applied still shortens the hold it spans.
 
 `make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. In the CI run of commit d22a59a the routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
+
+### In the transistor runs
+
+`spice/stage_ctrl.sp` runs the RTL in ngspice's d_cosim through Verilator, built by `make` with ngspice's vlnggen into `build/sim/stage_ctrl.so`. The wrapper `spice/stage_ctrl_cosim.sv` gathers the ports into one input and one output vector, because vlnggen takes the ports of the top module in its own order. The latched input is the CDAC's own code latch (code1 to code6), which is transparent while phi2 is low and holds from phi2 rising until phi2 falls. The input bridges switch at half supply with no unknown band, because an edge that passed through an unknown level would clock the flip-flops twice. Every bridge and the d_cosim device have 1 ps of delay in place of XSPICE's default 1 ns. Each output drives, through 1 kohm, a transistor buffer the size of a kit buf_1, so no ideal source meets an analog block. The preset and mode lines then pass the buffers in clkgen that drive the OTA's preset switches and the bias generator's mode switches. pre is high while preset is, and pre_b is its complement. In the testbenches each of code0 to code2 and ready is loaded with 5 fF, as a next stage's logic input would load it.
+
+With any XSPICE device in the circuit, ngspice lowers the transient tolerance trtol from 7 to 1 for the whole circuit, which doubled the iterations of the transfer testbench (Simulation time). `signoff/tenpull.toml` sets `xtrtol` to 7, so the analog part keeps the time-step control that it had before.
+
+An operating point after the transient starts the logic again from its initial state. Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed. The loop and noise testbenches therefore tie the six buffer inputs to their transient levels through 1 GH, as they tie the capacitor-held nodes, which the 1 kohm in front of each buffer allows. Both testbenches fail if pre or img in a frozen operating point lies more than 1 mV from its transient level, and print both levels.
+
+The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises. In the testbenches rst_n rises with the fourth clock rise, and at tt in imaging mode pre fell at 1.0006 us, on the tenth clock rise, where rst_n alone ended the preset at the fourth. The applied mode is monitor until the release, so an imaging start-up also steps the bias from monitor to imaging currents at the release.
 
 ## Model
 
@@ -148,17 +208,17 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, `make gatelevel` writes its routed netlist as the kit's standard cells in SPICE (`build/sim/stage_ctrl_gates.spice`, for the cost comparison only, running the flow first if its netlist is missing), and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
-Every transient starts from discharged capacitors with a 200 ns supply ramp and reset held for four clock cycles, and measures after cycle 30. The input arrives through 200 ohm a side, the clock and code through 50 ohm with 200 ps edges, and the references through 10 ohm. Each output is loaded by a bottom-plate transmission-gate sampler of 0.5 pF a side that tracks on the stage's hold phase. The code is driven as its complement from each clock rise until 0.5 ns after the next clock fall. The measurements are Python (`tenpull/`), reading the raw files that the decks write.
+Every transient starts from discharged capacitors with a 200 ns supply ramp and reset held for four clock cycles, and measures after cycle 30. The input arrives through 200 ohm a side, the clock and code through 50 ohm with 200 ps edges, and the references through 10 ohm. Each output is loaded by a bottom-plate transmission-gate sampler of 0.5 pF a side that tracks on the stage's hold phase, and each of code0 to code2 and ready by 5 fF. The code is driven as its complement from each clock rise until 0.5 ns after the next clock fall. The measurements are Python (`tenpull/`), reading the raw files that the decks write.
 
 | Testbench | Method | Figures |
 | --- | --- | --- |
 | transfer | 24 conversions: every level at the centre and both edges of its code range, and full scale at both ends, each full-scale residue also directly after the opposite one, read as the next stage holds them. A straight line fitted to the held residues against their ideal values gives the output offset, the gain error and the largest deviation about the line | err_mv, offset_mv, gain_error_pct, deviation_mv |
 | settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after the two predecessors. The run is at reltol 1e-4 from six cycles before the end of the warm-up, and has a time point every hundredth of a period through each timed hold | settle_ns, memory_mv |
-| loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes tied through 1 GH inductors, each loop broken with voltage and current injection. The feedback factor is fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, apart from the OTA's own coupling from its outputs onto its input gates, and must lie in (0, 0.125]. dcgain_db is the differential gain from the gates at 10 kHz with the gate common mode solved out, and must lie within 1 dB of the gain of the current-injection run that the fit holds to the return ratio | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
+| loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes and stage_ctrl's output lines tied through 1 GH inductors, each loop broken with voltage and current injection. The feedback factor is fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, apart from the OTA's own coupling from its outputs onto its input gates, and must lie in (0, 0.125]. dcgain_db is the differential gain from the gates at 10 kHz with the gate common mode solved out, and must lie within 1 dB of the gain of the current-injection run that the fit holds to the return ratio | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
 | startup | 60 cycles from the supply ramp at reltol 1e-4, each level shift averaged over the second half of its sample phase. The testbench fails unless cycles 50 to 60 move by less than a tenth of each band, and the residue must also lie within 10 mV of its ideal value | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
 | power | Mean supply power over ten conversions | power_mw |
@@ -194,6 +254,33 @@ The logic and flow testbenches run no ngspice. In that run the logic testbench t
 The same testbenches do not always take the same CPU time. The runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s (over the aim of 30 minutes), 1647 s and 1629 s. The run of commit a75f71e, without the model testbench, the planted circuit fault and the flow, took 10,689 CPU seconds and 1390 s. The model testbench and the planted circuit fault add about 1,000 CPU seconds, and the flow one core for three to four minutes. No single run holds the wall time: the longest (start-up at ff_hot, 304 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and clgain.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
+
+### Cost of stage_ctrl in the transistor runs
+
+stage_ctrl was put into the transfer testbench at tt in imaging mode in two forms, and the runs below were made outside CI from the deck that `signoff sim` writes, one thread each, with signoff's start-up file. The gate level is the routed netlist of the flow as the kit's standard cells (88 cells, 1,182 devices), each net loaded with its total capacitance from the flow's SPEF, as `make gatelevel` writes it with `tools/gatelevel.py`. The first three ran side by side, and the last beside the gate-level run only.
+
+| stage_ctrl in the run | CPU s | Iterations | Accepted points | Rejected |
+| --- | ---: | ---: | ---: | ---: |
+| none, rst_n and MODE through the buffers of clkgen | 168.2 | 39,845 | 7,568 | 1,746 |
+| gate level in the kit's standard cells | 605.9 | 54,439 | 8,395 | 1,916 |
+| RTL in d_cosim with Icarus, trtol lowered to 1 by ngspice | 353.4 | 82,997 | 16,767 | 5,819 |
+| RTL in d_cosim with Icarus, xtrtol set to 7 | 153.7 | 41,770 | 7,836 | 1,740 |
+
+The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. It runs through Verilator rather than Icarus, because Icarus cannot run a second time in one ngspice process, which the loop and noise testbenches need (Design failures, Logic in the transistor runs). In `signoff sim` runs of the transfer testbench at tt on the present design, the imaging run took 41,493 iterations and the monitor run 42,612, with the RTL through Icarus and through Verilator alike, and the figures agreed to the last digit.
+
+The runs at tt of the table under Results (With stage_ctrl in the transistor runs) cost what is listed below, with six to eight runs on the machine. Where CI runs a testbench at tt only (power, clgain, model), the iterations can be set beside the table above. Those of power rose by 3.5%, of clgain by 4.6% and of model by 2.4%. The other testbenches made about as many iterations for each run as the average over the corners in CI.
+
+| Testbench | Runs | CPU s | Largest run s | Accepted points | Rejected | Iterations |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| clgain | 24 | 1909 | 98 | 116835 | 25496 | 642612 |
+| model | 5 | 717 | 162 | 39377 | 9244 | 211392 |
+| startup | 2 | 603 | 314 | 42818 | 16018 | 219471 |
+| settle | 2 | 393 | 202 | 27073 | 7269 | 127794 |
+| loop | 2 | 297 | 152 | 9543 | 2078 | 68263 |
+| noise | 2 | 239 | 125 | 8763 | 1943 | 50495 |
+| transfer | 2 | 208 | 110 | 16083 | 3370 | 84105 |
+| power | 2 | 171 | 93 | 11700 | 2435 | 61702 |
+| bias_startup | 4 | 11 | 5 | 42553 | 4 | 85584 |
 
 ## Documents
 
