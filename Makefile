@@ -1,5 +1,5 @@
 CELLS := ota bias sampler cdac clkgen
-BENCHES := transfer settle startup clgain power loop noise
+BENCHES := transfer settle startup clgain power loop noise modeswitch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/tenpull.toml
 CORNER ?= tt

@@ -1,4 +1,4 @@
-* common testbench frame: supplies, references, mode, reset, next stage
+* common testbench frame: supplies, references, reset, next stage
 
 .param per = {mode > 0.5 ? 100n : 400n}
 .param ramp = 200n
@@ -10,9 +10,6 @@ vrefp vrefp_drive 0 pwl(0 0 {ramp} {vrefp})
 rrefp vrefp_drive vrefp 10
 vrefn vrefn_drive 0 pwl(0 0 {ramp} {vrefn})
 rrefn vrefn_drive vrefn 10
-
-vmode mode_drive 0 pwl(0 0 {ramp} {mode*vdd})
-rmode mode_drive mode 50
 
 * reset held for the first four clock cycles
 vreset reset_drive 0 pwl(0 0 {4*per} 0 {4*per+200p} {vdd})

@@ -86,7 +86,7 @@ BREAKS = DIFFERENTIAL + LOOPS["cmfb1"] + LOOPS["cmfb2"]
 
 
 def snapshots(bench):
-    timeline = schedule.cycles(schedule.SCHEDULES[bench]())
+    timeline = schedule.timeline(bench)
     if bench == "loop":
         return [
             (label, schedule.labelled(timeline, label).end + -SNAPSHOT_BEFORE_EDGE)

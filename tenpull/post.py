@@ -33,7 +33,7 @@ class Run:
         self.vdd = float(require(environ, "SIGNOFF_VDD"))
         self.vref = float(require(environ, "SIGNOFF_VREFP")) - float(require(environ, "SIGNOFF_VREFN"))
         self.period = schedule.period(self.mode)
-        self.timeline = schedule.cycles(schedule.SCHEDULES[bench]())
+        self.timeline = schedule.timeline(bench)
 
     def load(self, names):
         return raw.load(self.folder / f"{self.bench}.raw", ("time",) + tuple(names))
@@ -210,12 +210,92 @@ def power(run):
     return {"power_mw": mean_power_mw(run, data, cycles[0], cycles[-1])}
 
 
+CODE_BITS = ("v(code0)", "v(code1)", "v(code2)")
+MODE_BAND = 1e-3
+STILL_CONVERSIONS = 3
+
+
+def logic_level(run, data, name, times):
+    return measure.sample(data["time"], data[name], times) > run.vdd / 2
+
+
+def settled_phase(run, cycles, values):
+    """Conversions after a mode change until the residue stays within the band of
+    the value it settles to, with that value judged against its ideal."""
+    classes = [(c.conversion.vin, c.conversion.code) for c in cycles]
+    deviation = np.zeros(len(cycles))
+    for vin, code in set(classes):
+        members = np.array([index for index, key in enumerate(classes) if key == (vin, code)])
+        held = values[members]
+        require_still_last(held, f"held residue of {vin:g} V at level {code}")
+        ideal = schedule.ideal_residue(vin, code, run.vref)
+        if abs(held[-1] - ideal) > FUNCTION_LIMIT:
+            raise ValueError(
+                f"residue of {vin:g} V at level {code} settles at {held[-1]:.5f} V, "
+                f"{1e3 * abs(held[-1] - ideal):.2f} mV from its ideal {ideal:.5f} V"
+            )
+        deviation[members] = held - held[-1]
+    return measure.first_settled(deviation, 0.0, MODE_BAND) + 1
+
+
+def require_still_last(values, name):
+    last = np.asarray(values)[-STILL_CONVERSIONS:]
+    if last.size < STILL_CONVERSIONS:
+        raise ValueError(f"{name} has {len(values)} conversions after the change, too few to end still")
+    movement = float(last.max() - last.min())
+    if not movement < MODE_BAND / 10:
+        raise ValueError(
+            f"{name} moves by {movement:.4g} V over its last {STILL_CONVERSIONS} conversions, "
+            f"not less than a tenth of the {MODE_BAND:g} V band, so its last value is not final"
+        )
+
+
+def modeswitch(run):
+    first = run.timeline[0].conversion.mode
+    if run.mode != first:
+        raise ValueError(f"the run is in mode {run.mode}, and its schedule starts in mode {first}")
+    data = run.load(HELD + ("v(ready)",) + CODE_BITS)
+    cycles = [c for c in run.timeline if c.conversion is not None]
+    times = np.array([run.at(schedule.held_time(run.timeline, c.index)) for c in cycles])
+    values = held_values(run, data, cycles)
+
+    # every conversion presented while ready is high must be right, its code too
+    ready = logic_level(run, data, "v(ready)", times)
+    code = sum((1 << bit) * logic_level(run, data, name, times) for bit, name in enumerate(CODE_BITS))
+    ideal = np.array([schedule.ideal_residue(c.conversion.vin, c.conversion.code, run.vref) for c in cycles])
+    levels = np.array([c.conversion.code for c in cycles])
+    wrong = ready & ((np.abs(values - ideal) > FUNCTION_LIMIT) | (code != levels))
+    for index in np.flatnonzero(wrong):
+        print(f"* wrong behind ready: {cycles[index].conversion.label}, held {values[index]:.5f} V, "
+              f"ideal {ideal[index]:.5f} V, code {code[index]} for level {levels[index]}")
+
+    changes = schedule.mode_changes(run.timeline)
+    if not changes:
+        raise ValueError("the schedule never changes the mode")
+    figures = {}
+    bounds = [run.at(time) for time, _ in changes] + [math.inf]
+    for (time, mode), stop in zip(changes, bounds[1:]):
+        inside = [index for index, c in enumerate(cycles) if run.at(time) < run.at(c.rise) < stop]
+        name = "imaging" if mode == 1 else "monitor"
+        if not ready[inside[-1]]:
+            raise ValueError(f"ready is still low at the last conversion after the change to {name} mode")
+        figures[f"to_{name}_cycles"] = settled_phase(run, [cycles[i] for i in inside], values[inside])
+        figures[f"to_{name}_ready"] = int(np.flatnonzero(ready[inside])[0]) + 1
+    figures = {
+        "cycles": max(value for key, value in figures.items() if key.endswith("_cycles")),
+        "wrong": int(wrong.sum()),
+        "ready_conversions": int(ready.sum()),
+    } | figures
+    return figures
+
+
 FIGURES = {
     "transfer": transfer,
     "settle": settle,
     "startup": startup,
     "clgain": clgain,
     "power": power,
+    "modeswitch": modeswitch,
 }
 
 

@@ -31,6 +31,7 @@ class Conversion:
     code: int
     hold: float | None = None
     label: str = ""
+    mode: int | None = None
 
 
 @dataclass(frozen=True)
@@ -155,6 +156,24 @@ def noise():
     return warmup() + [Conversion(0.0, 3, label="hold")]
 
 
+MODE_PHASES = ((1, "warmup", WARMUP_CYCLES), (0, "monitor", 48), (1, "imaging", 48))
+# the pin moves three quarters into a cycle, in the hold phase, and that hold
+# ends half a period of the new mode later
+MODE_CHANGE_POINT = 0.75
+MODE_INPUTS = (Conversion(0.45, 5), Conversion(-0.45, 1))
+
+
+def modeswitch():
+    conversions = []
+    for mode, name, count in MODE_PHASES:
+        for number in range(count):
+            # residues of both signs in turn, so that each is settled afresh
+            source = MODE_INPUTS[number % 2]
+            label = name if name == "warmup" else f"{name}{number}"
+            conversions.append(Conversion(source.vin, source.code, label=label, mode=mode))
+    return conversions
+
+
 SCHEDULES = {
     "transfer": transfer,
     "settle": settle,
@@ -163,6 +182,7 @@ SCHEDULES = {
     "power": power,
     "loop": loop,
     "noise": noise,
+    "modeswitch": modeswitch,
 }
 
 
@@ -190,6 +210,42 @@ def cycles(conversions):
     return timeline
 
 
+def switched_cycles(conversions):
+    """Clock edges at the period of each conversion's mode, which changes in the hold
+    phase of the last conversion before it."""
+    conversions = list(conversions)
+    timeline = []
+    start = 0.0
+    for index, conversion in enumerate(conversions + [None]):
+        mode = (conversion or conversions[-1]).mode
+        width = period(mode)
+        following = conversions[index + 1] if index + 1 < len(conversions) else None
+        if following is not None and following.mode != mode:
+            end = start + MODE_CHANGE_POINT * width + period(following.mode) / 2
+        else:
+            end = start + width
+        timeline.append(Cycle(index, conversion, Time(0.0, start), Time(0.0, start + width / 2), Time(0.0, end)))
+        start = end
+    return timeline
+
+
+def mode_changes(timeline):
+    """Time of each move of the MODE pin, with the mode it moves to."""
+    changes = []
+    for cycle, following in zip(timeline, timeline[1:]):
+        if following.conversion is not None and following.conversion.mode != cycle.conversion.mode:
+            change = cycle.rise.seconds + MODE_CHANGE_POINT * period(cycle.conversion.mode)
+            changes.append((Time(0.0, change), following.conversion.mode))
+    return changes
+
+
+def timeline(bench):
+    conversions = SCHEDULES[bench]()
+    if any(conversion.mode is not None for conversion in conversions):
+        return switched_cycles(conversions)
+    return cycles(conversions)
+
+
 def tight_from(timeline):
     """Start of the cycle from which a testbench runs at the tolerance of its measurements."""
     warm = [cycle for cycle in timeline if cycle.conversion is not None and cycle.conversion.label == "warmup"]
@@ -211,7 +267,7 @@ def timed_holds(timeline):
 def held_time(timeline, index):
     """Mid-point of the next stage's hold for the residue of cycle index."""
     following = timeline[index + 1]
-    return Time(following.rise.cycles + 0.25, following.rise.seconds)
+    return Time((following.rise.cycles + following.fall.cycles) / 2, (following.rise.seconds + following.fall.seconds) / 2)
 
 
 def labelled(timeline, label):

@@ -221,3 +221,101 @@ def test_startup_fails_a_residue_still_moving():
         startup_figures(np.full(60, -0.6), residue)
     residue[49:] = STARTUP_IDEAL + np.linspace(0, 0.05e-3, 11)
     assert startup_figures(np.full(60, -0.6), residue)["res_cycles"] == 1
+
+
+def modeswitch_waves(run, errors, ready, codes=None):
+    """Held residue off its ideal by errors, ready and the code bits, one value a conversion,
+    each presented from the rise after its hold until the next rise."""
+    time = np.arange(0.0, run.at(run.timeline[-1].end), 1e-9)
+    cycles = [c for c in run.timeline if c.conversion is not None]
+    held = np.zeros_like(time)
+    flag = np.zeros_like(time)
+    bits = np.zeros((3, time.size))
+    for index, cycle in enumerate(cycles):
+        following = run.timeline[cycle.index + 1]
+        inside = (time >= run.at(following.rise)) & (time < run.at(following.end))
+        held[inside] = schedule.ideal_residue(cycle.conversion.vin, cycle.conversion.code) + errors[index]
+        flag[inside] = 1.8 * ready[index]
+        code = cycle.conversion.code if codes is None else codes[index]
+        for bit in range(3):
+            bits[bit, inside] = 1.8 * ((code >> bit) & 1)
+    waves = {"time": time, "v(ready)": flag}
+    for bit in range(3):
+        waves[f"v(code{bit})"] = bits[bit]
+    waves["v(xnext.tp)"] = 0.9 + held / 2
+    waves["v(xnext.tn)"] = 0.9 - held / 2
+    waves["v(xnext.bp)"] = np.full_like(time, 0.6)
+    waves["v(xnext.bn)"] = np.full_like(time, 0.6)
+    return waves
+
+
+def modeswitch_case(settling=(0, 0), late=(0, 0)):
+    """Errors of 5 mV for the first conversions after each change, and ready from a given
+    conversion after each change; the warm-up ends settled and not ready."""
+    run = post.Run("modeswitch", environ=ENVIRON)
+    cycles = [c for c in run.timeline if c.conversion is not None]
+    changes = [run.at(time) for time, _ in schedule.mode_changes(run.timeline)]
+    errors = np.zeros(len(cycles))
+    ready = np.zeros(len(cycles), dtype=int)
+    for phase, (change, count, ready_from) in enumerate(zip(changes, settling, late)):
+        inside = [index for index, c in enumerate(cycles) if run.at(c.rise) > change]
+        if phase + 1 < len(changes):
+            inside = [index for index in inside if run.at(cycles[index].rise) < changes[phase + 1]]
+        errors[inside[:count]] = 5e-3
+        ready[inside[ready_from - 1:]] = 1
+    return run, errors, ready
+
+
+def modeswitch_figures(run, errors, ready, codes=None, environ=ENVIRON):
+    return post.modeswitch(synthetic_run("modeswitch", modeswitch_waves(run, errors, ready, codes), environ=environ))
+
+
+@pytest.mark.parametrize("settling, worst", [((12, 20), 21), ((20, 12), 21)])
+def test_modeswitch_counts_the_slower_change(settling, worst):
+    run, errors, ready = modeswitch_case(settling, (44, 44))
+    figures = modeswitch_figures(run, errors, ready)
+    assert figures["cycles"] == worst
+    assert figures["to_monitor_cycles"] == settling[0] + 1
+    assert figures["to_imaging_cycles"] == settling[1] + 1
+    assert figures["to_monitor_ready"] == 44
+    assert figures["wrong"] == 0
+    assert figures["ready_conversions"] == 2 * 5
+
+
+def test_modeswitch_counts_wrong_residues_and_codes_behind_ready():
+    run, errors, ready = modeswitch_case((3, 3), (40, 40))
+    index = int(np.flatnonzero(ready)[0])
+    errors[index] = -11e-3
+    codes = [c.conversion.code for c in run.timeline if c.conversion is not None]
+    codes[index + 2] = 6
+    # a wrong conversion while ready is low is not counted
+    errors[index - 1] = 50e-3
+    figures = modeswitch_figures(run, errors, ready, codes)
+    assert figures["wrong"] == 2
+
+
+def test_modeswitch_fails_a_stage_never_ready():
+    run, errors, ready = modeswitch_case((3, 3), (44, 49))
+    with pytest.raises(ValueError, match="ready is still low"):
+        modeswitch_figures(run, errors, ready)
+
+
+@pytest.mark.parametrize("error", [12e-3, -12e-3])
+def test_modeswitch_fails_a_residue_settled_away_from_ideal(error):
+    run, errors, ready = modeswitch_case((3, 3), (44, 44))
+    errors[-20:] += error
+    with pytest.raises(ValueError, match="ideal"):
+        modeswitch_figures(run, errors, ready)
+
+
+def test_modeswitch_fails_a_residue_still_moving():
+    run, errors, ready = modeswitch_case((3, 3), (44, 44))
+    errors[-6:] = np.linspace(0, 0.3e-3, 6)
+    with pytest.raises(ValueError, match="not final"):
+        modeswitch_figures(run, errors, ready)
+
+
+def test_modeswitch_refuses_a_run_in_the_other_mode():
+    run, errors, ready = modeswitch_case((3, 3), (44, 44))
+    with pytest.raises(ValueError, match="starts in mode 1"):
+        modeswitch_figures(run, errors, ready, environ=ENVIRON | {"SIGNOFF_MODE": "0"})

@@ -114,15 +114,21 @@ def test_input_is_steady_through_each_sample_phase():
             assert difference == pytest.approx(cycle.conversion.vin)
 
 
+def deck_seconds(time, period=100e-9, ramp=200e-9):
+    if time == "0":
+        return 0.0
+    if time == "{ramp}":
+        return ramp
+    cycles, seconds = re.fullmatch(r"\{(\S+)\*per\+(\S+)\}", time).groups()
+    return float(cycles) * period + float(seconds)
+
+
 def test_deck_times_increase():
     for bench in schedule.SCHEDULES:
         text = stimulus.deck_text(bench)
         for source in re.findall(r"pwl\((.*?)\)", text, re.S):
             tokens = re.sub(r"^\+", " ", source, flags=re.M).split()
-            times = []
-            for time in tokens[0::2]:
-                cycles, seconds = re.fullmatch(r"\{(\S+)\*per\+(\S+)\}", time).groups()
-                times.append(float(cycles) * 100e-9 + float(seconds))
+            times = [deck_seconds(time) for time in tokens[0::2]]
             assert all(b > a for a, b in zip(times, times[1:])), bench
 
 
@@ -178,3 +184,47 @@ def test_only_the_settle_deck_has_fine_points():
 def test_fine_points_refuse_a_hold_of_a_fraction_of_a_step():
     with pytest.raises(ValueError, match="whole number of fine steps"):
         stimulus.fine_points([(schedule.Time(31.5), schedule.Time(31.5055))])
+
+
+def test_modeswitch_clock_follows_the_mode():
+    timeline = schedule.timeline("modeswitch")
+    widths = [cycle.end.seconds - cycle.rise.seconds for cycle in timeline]
+    assert widths[:29] == pytest.approx([100e-9] * 29)
+    assert widths[30:77] == pytest.approx([400e-9] * 47)
+    assert widths[78:] == pytest.approx([100e-9] * 49)
+    # each change stretches or cuts the hold in which the pin moves
+    assert widths[29] == pytest.approx(75e-9 + 200e-9)
+    assert widths[77] == pytest.approx(300e-9 + 50e-9)
+    assert all(cycle.rise.cycles == 0 for cycle in timeline)
+
+
+def test_modeswitch_pin_moves_in_a_hold_phase():
+    timeline = schedule.timeline("modeswitch")
+    changes = schedule.mode_changes(timeline)
+    assert [mode for _, mode in changes] == [0, 1]
+    text = stimulus.deck_text("modeswitch")
+    drive = re.search(r"^vmode mode_drive 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [deck_seconds(time) for time in drive[0::2]]
+    assert drive[1::2] == ["0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    for (change, _), moved in zip(changes, times[2::2]):
+        cycle = [c for c in timeline if c.rise.seconds < change.seconds < c.end.seconds][0]
+        assert cycle.fall.seconds < moved < cycle.end.seconds
+        assert moved == pytest.approx(change.seconds)
+
+
+def test_fixed_mode_decks_hold_the_pin_at_the_run_mode():
+    for bench in schedule.SCHEDULES:
+        if bench != "modeswitch":
+            assert "\nvmode mode_drive 0 pwl(0 0 {ramp} {mode*vdd})\n" in stimulus.deck_text(bench)
+
+
+def test_held_time_lies_in_the_following_sample_phase():
+    for bench in ("transfer", "modeswitch"):
+        timeline = schedule.timeline(bench)
+        for cycle in timeline[:-1]:
+            following = timeline[cycle.index + 1]
+            held = schedule.held_time(timeline, cycle.index)
+            if bench == "transfer":
+                assert held == schedule.Time(following.rise.cycles + 0.25, following.rise.seconds)
+            else:
+                assert held.seconds == pytest.approx((following.rise.seconds + following.fall.seconds) / 2)
