@@ -160,6 +160,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 | startup | 60 cycles from the supply ramp at reltol 1e-4, each level shift averaged over the second half of its sample phase. The testbench fails unless cycles 50 to 60 move by less than a tenth of each band, and the residue must also lie within 10 mV of its ideal value | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |
 | power | Mean supply power over ten conversions | power_mw |
+| modeswitch | 30 cycles in imaging mode, then MODE to monitor and after 48 conversions back to imaging for 48 more. Each time the pin moves three quarters into a cycle, in its hold phase, and that hold ends half a period of the new mode later, after which the clock runs at the new period. The input alternates between residues of -0.2 V (level 5) and +0.2 V (level 1), so each conversion settles afresh. A conversion counts as settled when it and every later one of the same mode lie within 1 mV of the last conversion of their input, which must itself lie within 10 mV of its ideal value and move by less than 0.1 mV over its last three conversions. Every conversion presented while ready is high is checked against its ideal residue and its level on code0 to code2, and ready must be high at the end of both modes | cycles, wrong, to_monitor_cycles, to_imaging_cycles, to_monitor_ready, to_imaging_ready, ready_conversions |
 | noise | .noise at the frozen hold state and at the frozen track state, an estimate | noise_uv |
 | bias_startup | The bias generator alone, its lines loaded as the OTA loads them, from a 100 us and a 200 ns supply ramp. The core current is read across the core resistor, and the testbench fails if it stays below 2.5 uA | start_us |
 | model | Five transistor runs at the corner (the loop testbench's method in both modes, a transient of zero and full-scale conversions in both modes, and the transfer conversions in imaging mode), three at a time, then the model in Icarus through the same transfer conversions and through a 4096-point tone | agree_mv, sfdr_db, and each parameter |
