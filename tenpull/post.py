@@ -277,8 +277,9 @@ def modeswitch(run):
     for (time, mode), stop in zip(changes, bounds[1:]):
         inside = [index for index, c in enumerate(cycles) if run.at(time) < run.at(c.rise) < stop]
         name = "imaging" if mode == 1 else "monitor"
-        if not ready[inside[-1]]:
-            raise ValueError(f"ready is still low at the last conversion after the change to {name} mode")
+        # the last conversion before the next change is not ready, because the pin moves in its hold
+        if not ready[inside].any():
+            raise ValueError(f"ready never rose after the change to {name} mode")
         figures[f"to_{name}_cycles"] = settled_phase(run, [cycles[i] for i in inside], values[inside])
         figures[f"to_{name}_ready"] = int(np.flatnonzero(ready[inside])[0]) + 1
     figures = {

@@ -263,6 +263,8 @@ def modeswitch_case(settling=(0, 0), late=(0, 0)):
             inside = [index for index in inside if run.at(cycles[index].rise) < changes[phase + 1]]
         errors[inside[:count]] = 5e-3
         ready[inside[ready_from - 1:]] = 1
+        if phase + 1 < len(changes):
+            ready[inside[-1]] = 0
     return run, errors, ready
 
 
@@ -279,7 +281,7 @@ def test_modeswitch_counts_the_slower_change(settling, worst):
     assert figures["to_imaging_cycles"] == settling[1] + 1
     assert figures["to_monitor_ready"] == 44
     assert figures["wrong"] == 0
-    assert figures["ready_conversions"] == 2 * 5
+    assert figures["ready_conversions"] == 4 + 5
 
 
 def test_modeswitch_counts_wrong_residues_and_codes_behind_ready():
@@ -296,7 +298,7 @@ def test_modeswitch_counts_wrong_residues_and_codes_behind_ready():
 
 def test_modeswitch_fails_a_stage_never_ready():
     run, errors, ready = modeswitch_case((3, 3), (44, 49))
-    with pytest.raises(ValueError, match="ready is still low"):
+    with pytest.raises(ValueError, match="ready never rose"):
         modeswitch_figures(run, errors, ready)
 
 
