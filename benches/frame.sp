@@ -1,4 +1,4 @@
-* common testbench frame: supplies, references, mode, reset, next stage
+* common testbench frame: supplies, references, reset, next stage
 
 * stage_ctrl's rtl as make builds it, for the d_cosim device of spice/stage_ctrl.sp
 .model stage_ctrl_rtl d_cosim simulation="$ROOT/build/sim/stage_ctrl.so" delay=1p
@@ -13,9 +13,6 @@ vrefp vrefp_drive 0 pwl(0 0 {ramp} {vrefp})
 rrefp vrefp_drive vrefp 10
 vrefn vrefn_drive 0 pwl(0 0 {ramp} {vrefn})
 rrefn vrefn_drive vrefn 10
-
-vmode mode_drive 0 pwl(0 0 {ramp} {mode*vdd})
-rmode mode_drive mode 50
 
 * reset held for the first four clock cycles
 vreset reset_drive 0 pwl(0 0 {4*per} 0 {4*per+200p} {vdd})
