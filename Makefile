@@ -36,7 +36,7 @@ cosim: build/sim/stage_ctrl.so
 
 build/sim/stage_ctrl.so: rtl/stage_ctrl.sv spice/stage_ctrl_cosim.sv
 	@rm -rf build/sim/cosim && mkdir -p build/sim/cosim
-	cd build/sim/cosim && ngspice vlnggen -- -Wno-WIDTHEXPAND --top-module stage_ctrl_cosim \
+	cd build/sim/cosim && ngspice vlnggen -- --top-module stage_ctrl_cosim \
 		$(CURDIR)/spice/stage_ctrl_cosim.sv $(CURDIR)/rtl/stage_ctrl.sv > vlnggen.log 2>&1
 	@test -s build/sim/cosim/.so || { tail -20 build/sim/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	mv build/sim/cosim/.so $@

@@ -14,8 +14,9 @@ rrefp vrefp_drive vrefp 10
 vrefn vrefn_drive 0 pwl(0 0 {ramp} {vrefn})
 rrefn vrefn_drive vrefn 10
 
-* reset held for the first four clock cycles
-vreset reset_drive 0 pwl(0 0 {4*per} 0 {4*per+200p} {vdd})
+* reset released in the hold phase of the fourth cycle, away from any clock edge, so
+* that stage_ctrl's synchroniser takes it on the next rise at every corner
+vreset reset_drive 0 pwl(0 0 {3.75*per} 0 {3.75*per+200p} {vdd})
 rreset reset_drive rst_n 50
 
 * next stage on its own supply, so that the stage power excludes it; it tracks on

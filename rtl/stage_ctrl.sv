@@ -11,8 +11,8 @@ module stage_ctrl (
     output logic       ready
 );
 
-    localparam int PRESET_CYCLES = 4;
-    localparam int READY_CYCLES = 40;
+    localparam logic [5:0] PRESET_CYCLES = 6'd4;
+    localparam logic [5:0] READY_CYCLES = 6'd40;
 
     // reset asserted at once and released on the third rise, by which time the
     // mode pin has passed its synchroniser and is applied with the release
@@ -77,6 +77,6 @@ module stage_ctrl (
     // stage code from the cdac latch, which holds it through the hold phase
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) code <= '0;
-        else code <= latched[0] + latched[1] + latched[2] + latched[3] + latched[4] + latched[5];
+        else code <= 3'(latched[0]) + 3'(latched[1]) + 3'(latched[2]) + 3'(latched[3]) + 3'(latched[4]) + 3'(latched[5]);
 
 endmodule

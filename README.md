@@ -171,7 +171,7 @@ With any XSPICE device in the circuit, ngspice lowers the transient tolerance tr
 
 An operating point after the transient starts the logic again from its initial state. Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed. The loop and noise testbenches therefore tie the six buffer inputs to their transient levels through 1 GH, as they tie the capacitor-held nodes, which the 1 kohm in front of each buffer allows. Both testbenches fail if pre or img in a frozen operating point lies more than 1 mV from its transient level, and print both levels.
 
-The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises. In the testbenches rst_n rises with the fourth clock rise, and at tt in imaging mode pre fell at 1.0006 us, on the tenth clock rise, where rst_n alone ended the preset at the fourth. The applied mode is monitor until the release, so an imaging start-up also steps the bias from monitor to imaging currents at the release.
+The preset now ends four cycles after the reset release, which comes on the third clock rise after rst_n rises. In the testbenches rst_n rises in the hold phase of the fourth cycle, and at tt in imaging mode pre fell at 1.0006 us, on the clock rise that starts cycle 10, where rst_n alone ended the preset as cycle 4 began. The applied mode is monitor until the release, so an imaging start-up also steps the bias from monitor to imaging currents at the release.
 
 ## Model
 
@@ -212,7 +212,7 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 
 ## Testbenches
 
-Every transient starts from discharged capacitors with a 200 ns supply ramp and reset held for four clock cycles, and measures after cycle 30. The input arrives through 200 ohm a side, the clock and code through 50 ohm with 200 ps edges, and the references through 10 ohm. Each output is loaded by a bottom-plate transmission-gate sampler of 0.5 pF a side that tracks on the stage's hold phase, and each of code0 to code2 and ready by 5 fF. The code is driven as its complement from each clock rise until 0.5 ns after the next clock fall. The measurements are Python (`tenpull/`), reading the raw files that the decks write.
+Every transient starts from discharged capacitors with a 200 ns supply ramp and reset released in the hold phase of the fourth clock cycle, away from any clock edge, and measures after cycle 30. The input arrives through 200 ohm a side, the clock and code through 50 ohm with 200 ps edges, and the references through 10 ohm. Each output is loaded by a bottom-plate transmission-gate sampler of 0.5 pF a side that tracks on the stage's hold phase, and each of code0 to code2 and ready by 5 fF. The code is driven as its complement from each clock rise until 0.5 ns after the next clock fall. The measurements are Python (`tenpull/`), reading the raw files that the decks write.
 
 | Testbench | Method | Figures |
 | --- | --- | --- |
