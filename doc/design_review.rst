@@ -109,12 +109,13 @@ none, and the testbench, row or test that covers it.
        testbench changed the mode.
      - medium
      - stage_ctrl presets the level shifts for four cycles after each mode
-       change and holds ready low for 40. A modeswitch testbench changes the
-       mode both ways.
+       change and holds ready low for 40. The modeswitch testbench changes
+       the mode both ways.
      - Row logic_bench (the logic testbench around the real-number model
        checks the four cycles of preset and the 40 of ready after reset and
-       after each applied change). The modeswitch testbench on transistors
-       is not built yet and stands in the pending list.
+       after each applied change), and project rows modeswitch_cycles and
+       modeswitch_wrong (the modeswitch testbench on transistors, with
+       stage_ctrl in the circuit, at every corner).
    * - R11
      - Every testbench starting discharged and running 40 cycles first made
        about 7,900 simulated cycles for CI, near 40 minutes on 8 cores.
@@ -144,13 +145,14 @@ none, and the testbench, row or test that covers it.
        mode, and stays low until a whole conversion has run with the pin
        back, because a short excursion that is never applied still changes
        the clock under one hold (design failures, logic). The modeswitch
-       testbench is to change the clock with MODE and fail on any wrong
+       testbench changes the clock with MODE and fails on any wrong
        residue while ready is high.
      - Row logic_bench (the logic testbench around the real-number model
        checks the held residue whenever ready is high, through changes
        both ways, one in mid-conversion and one toggled back before it is
-       applied). The modeswitch testbench on transistors is not built yet
-       and stands in the pending list.
+       applied), and project row modeswitch_wrong (the modeswitch testbench
+       on transistors changes the clock with MODE both ways in a hold phase
+       and counts every wrong residue or code while ready is high).
    * - S3
      - The next-stage capacitor keeps the previous residue. A measured step
        that follows a conversion of the same sign was thought to start partly
