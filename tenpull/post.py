@@ -143,14 +143,15 @@ def settle(run):
     return {"settle_ns": worst, "memory_mv": 1e3 * memory_worst} | {f"{key}_ns": value for key, value in results.items()}
 
 
-def require_still(values, band, name):
-    late = np.asarray(values)[STILL_FROM - 1:]
-    if late.size < 2:
-        raise ValueError(f"{name} has {len(values)} cycles, too few to end still from cycle {STILL_FROM}")
+def require_still(values, band, name, first=STILL_FROM):
+    """Fail unless values move by less than a tenth of band from the first-th on (counted from 1)."""
+    late = np.asarray(values)[first - 1:]
+    if first < 1 or late.size < 2:
+        raise ValueError(f"{name} has {len(values)} values, too few to end still from value {first}")
     movement = float(late.max() - late.min())
     if not movement < band / 10:
         raise ValueError(
-            f"{name} moves by {movement:.4g} V over cycles {STILL_FROM} to {len(values)}, "
+            f"{name} moves by {movement:.4g} V over values {first} to {len(values)}, "
             f"not less than a tenth of its band of {band:.4g} V, so its last value is not final"
         )
 
@@ -227,7 +228,7 @@ def settled_phase(run, cycles, values):
     for vin, code in set(classes):
         members = np.array([index for index, key in enumerate(classes) if key == (vin, code)])
         held = values[members]
-        require_still_last(held, f"held residue of {vin:g} V at level {code}")
+        require_still(held, MODE_BAND, f"held residue of {vin:g} V at level {code}", len(held) - STILL_CONVERSIONS + 1)
         ideal = schedule.ideal_residue(vin, code, run.vref)
         if abs(held[-1] - ideal) > FUNCTION_LIMIT:
             raise ValueError(
@@ -236,18 +237,6 @@ def settled_phase(run, cycles, values):
             )
         deviation[members] = held - held[-1]
     return measure.first_settled(deviation, 0.0, MODE_BAND) + 1
-
-
-def require_still_last(values, name):
-    last = np.asarray(values)[-STILL_CONVERSIONS:]
-    if last.size < STILL_CONVERSIONS:
-        raise ValueError(f"{name} has {len(values)} conversions after the change, too few to end still")
-    movement = float(last.max() - last.min())
-    if not movement < MODE_BAND / 10:
-        raise ValueError(
-            f"{name} moves by {movement:.4g} V over its last {STILL_CONVERSIONS} conversions, "
-            f"not less than a tenth of the {MODE_BAND:g} V band, so its last value is not final"
-        )
 
 
 def modeswitch(run):
