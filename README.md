@@ -54,29 +54,31 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 ## Results
 
-The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 882fefa (2026-12-21), alone on the machine, with the OTA core extracted from its layout and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, and the `.ci/run` of each later commit up to d22a59a gave the same figures, faults included. Every row that the earlier CI run of commit a75f71e also had gave the same figure. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 0ec8028 (2026-12-21), alone on the machine, with the OTA core extracted from its layout, stage_ctrl's RTL in d_cosim and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, with all four planted faults caught. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
-| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 29.8 ns | ss_cold | 19.7 ns (ss_cold) |
+| settle_img, settling to 0.1% in imaging mode | at most 40 ns | 29.8 ns | ss_hot | 19.7 ns (ss_cold) |
 | settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 91.5 ns | ss_cold | 72.2 ns (ss_cold) |
 | memory (project row), same step after either sign | at most 1 mV | 0.51 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
-| phase_margin | at least 55 deg | 63.7 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
+| phase_margin | at least 55 deg | 63.6 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
 | cm_phase_margin | at least 55 deg | 75.7 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
-| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.214 | ss_cold, imaging | 0.207 (ff_cold, monitor) |
+| cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.219 | ss_cold, imaging | 0.207 (ff_cold, monitor) |
 | dc_gain, at -1 V, 0 and +1 V of residue | at least 66 dB | 74.8 dB | ff_hot, monitor | 78.0 dB (ss_cold, monitor) |
-| startup_level_shift | at most 40 cycles | 25 cycles | ss_hot, imaging | 26 cycles (ss_hot, imaging, see note) |
-| startup_residue | at most 40 cycles | 10 cycles | ss_cold, imaging | 9 cycles (ss_cold and ss_hot, imaging, see note) |
-| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.067% | tt, monitor, sample 7 | 0.26% (tt, imaging, sample 9) |
+| startup_level_shift | at most 40 cycles | 28 cycles | tt, imaging | 26 cycles (ss_hot, imaging, see note) |
+| startup_residue | at most 40 cycles | 14 cycles | ss_cold, imaging | 9 cycles (ss_cold and ss_hot, imaging, see note) |
+| modeswitch_cycles (project row), after a MODE change either way | at most 40 cycles | 11 cycles | ss_cold, to imaging | |
+| modeswitch_wrong (project row), wrong conversions while ready is high | 0 | 0 | every corner | |
+| gain_mismatch, 12 fixed-seed samples in each mode | at most 1% | 0.079% | tt, monitor, sample 3 | 0.26% (tt, imaging, sample 9) |
 | power_img | at most 4 mW | 2.15 mW | tt, imaging | 2.18 mW |
 | power_mon | at most 1.2 mW | 0.545 mW | tt, monitor | 0.567 mW |
-| function_tt, residue error over all seven levels | at most 10 mV | 1.07 mV | tt, imaging | 2.07 mV (tt, imaging) |
-| function | at most 10 mV | 1.07 mV | tt, imaging | 2.29 mV (ff_cold, imaging) |
-| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.37 mW | tt, sample 5 | 2.40 mW |
-| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.601 mW | tt, sample 5 | 0.634 mW |
+| function_tt, residue error over all seven levels | at most 10 mV | 1.02 mV | tt, imaging | 2.07 mV (tt, imaging) |
+| function | at most 10 mV | 1.02 mV | tt, imaging | 2.29 mV (ff_cold, imaging) |
+| clgain_power_img (project row), each mismatch sample | at most 4 mW | 2.60 mW | tt, sample 11 | 2.40 mW |
+| clgain_power_mon (project row), each mismatch sample | at most 1.2 mW | 0.691 mW | tt, sample 11 | 0.634 mW |
 | bias_startup (project row), bias generator alone | at most 1 us | 0.014 us | ss_cold, monitor, 200 ns ramp | the same (no OTA in it) |
 | noise (stretch), an estimate from .noise | at most 200 uV | 364 uV, missed | ff_hot, imaging | 378 uV (ff_hot, imaging) |
-| model_agreement, model against the transistors | at most 2 mV | 0.43 mV | tt, imaging | |
+| model_agreement, model against the transistors | at most 2 mV | 0.42 mV | tt, imaging | |
 | logic_bench, failed checks of the logic testbench | 0 | 0 | RTL and model in Icarus | |
 | logic_reset, outputs unknown after reset | 0 | 0 | RTL in Icarus | |
 | flow_route, route and antenna violations | 0 | 0 | stage_ctrl routed on sky130hd | |
@@ -86,43 +88,28 @@ The stage figures below come from the `signoff run signoff/tenpull.toml` inside 
 
 In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
-The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.04 mV, a gain error of +0.08% and at most 0.70 mV about the line. Over the locked corners the offset lies within 0.14 mV of zero.
+The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.05 mV, a gain error of +0.08% and at most 0.63 mV about the line. Over the locked corners the offset lies within 0.14 mV of zero.
 
-signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB. The two planted faults of that time are caught in the same run, each planted in a copy of the project (faults check passed in 130 s). The layout fault, which moves the output buses beside the summing-node buses, fails function_tt at 56.4 mV. The circuit fault, which leaves the n side of CF with one unit cell where the p side has two, lowers the feedback factor that the model takes (0.081 against 0.105 at tt, from the loop testbench's fit on a faulted copy outside CI) and fails function_tt at 333.0 mV.
+After each MODE change the residue is within 1 mV of its settled value 8 conversions later at every corner when the change is to monitor mode, and 8 to 11 (ss_cold) when it is to imaging mode. Of these, two or three are the conversions before stage_ctrl applies the change, with the old bias and the new clock, and four are the preset. ready rises on the 43rd conversion after the change at every corner, and the 11 conversions presented while ready is high in each run all lie within the function limit with the right code.
 
-A second circuit fault and a logic fault were planted later, and have not yet been through CI. Each was checked outside CI on commit a591d6e, with `signoff sim signoff/tenpull.toml BENCH --corner tt` on a copy of the project with the patch applied and the fault's build command run, against the same run without the patch. The circuit fault swaps img and img_b on the transmission gates that switch three of the four units of the bias generator's mode mirror, so monitor mode runs all four units and imaging mode one. It fails power_mon at 2.09 mW, against 0.545 mW without it, and power_img falls from 2.15 to 0.60 mW. The logic fault applies a MODE level that stage_ctrl's synchroniser has seen at a single rise. It fails logic_bench with 2 failed checks, against none without it, one for each excursion of the logic testbench that holds the pin across a single rise. `signoff run signoff/tenpull.toml --only faults` was also started, but it first runs the whole spec check without any fault, and it was stopped before it reached the two new faults. In it the two earlier faults failed function_tt at 333.0 and 56.4 mV, as above.
+signoff/ota.toml, run in the same `.ci/run`, holds the OTA core alone: SIGNOFF PASS, with zero DRC errors, an LVS match of 162 devices and 25 ports, 4,738 fF of extracted wiring capacitance, and ota_dc_gain of 76.9 dB at worst (ff_hot) against 66 dB.
+
+The four planted faults are caught in the same run, each planted in a copy of the project (faults check passed in 152 s).
+
+| Fault | Slip | Row that fails | Figure |
+| --- | --- | --- | --- |
+| layout | the output buses run beside the summing-node buses | function_tt | 56.4 mV |
+| circuit, feedback capacitor | the n side of CF has one unit cell where the p side has two | function_tt | 332.9 mV |
+| circuit, bias mode mirror | img and img_b swapped on the gates that switch three of the four mirror units, so monitor mode runs all four | power_mon | 2.09 mW |
+| logic | stage_ctrl applies a MODE level seen at a single clock rise | logic_bench | 2 failed checks |
+
+The feedback-capacitor fault also lowers the feedback factor that the model takes, to 0.081 against 0.105 at tt (the loop testbench's fit on a faulted copy, outside CI). With the mirror fault, imaging mode runs one unit and power_img falls to 0.60 mW, which the row does not catch (`signoff sim` on a faulted copy of commit a591d6e, outside CI). The logic fault fails two checks of the logic testbench, one for each excursion that holds the pin across a single rise.
 
 ### With stage_ctrl in the transistor runs
 
-Once stage_ctrl acted in the transistor runs, every testbench of `signoff/tenpull.toml` was run once at tt with `signoff sim`, outside CI, with the OTA extracted. Every row met its limit at tt, and the noise estimate (stretch) still misses. The other corners and the planted faults have not been run on this design.
+Against the CI run of commit d22a59a, which had MODE and rst_n acting through clkgen's buffers, stage_ctrl moved the following figures. The preset now ends six cycles later and the bias steps from monitor to imaging currents at the reset release (Control logic), so startup_level_shift rose from 25 (ss_hot) to 28 cycles (tt, imaging) and startup_residue from 10 to 14 cycles (ss_cold). The mismatch rows moved (clgain_power_img from 2.37 to 2.60 mW, gain_mismatch from 0.067% to 0.079%), because the transistors of stage_ctrl's buffers come first in the stage's netlist and take mismatch draws of their own, so each fixed-seed sample gives the other devices other draws. function_tt fell from 1.07 to 1.02 mV, cm_loop_gain rose from 0.214 to 0.219 and model_agreement fell from 0.43 to 0.42 mV. Every other row moved by less than 0.3%.
 
-| Row | Limit | At tt | Where |
-| --- | --- | --- | --- |
-| function_tt and function | at most 10 mV | 1.02 mV | imaging |
-| settle_img | at most 40 ns | 25.6 ns | imaging |
-| settle_mon | at most 160 ns | 77.4 ns | monitor |
-| memory | at most 1 mV | 0.163 mV | imaging |
-| phase_margin | at least 55 deg | 67.0 deg | imaging |
-| cm_phase_margin | at least 55 deg | 77.5 deg | monitor |
-| cm_loop_gain | at most 0.5 | 0.207 | imaging |
-| dc_gain | at least 66 dB | 76.4 dB | monitor |
-| startup_level_shift | at most 40 cycles | 28 cycles | imaging (16 in monitor) |
-| startup_residue | at most 40 cycles | 11 cycles | both modes |
-| gain_mismatch | at most 1% | 0.080% | monitor, sample 3 |
-| power_img | at most 4 mW | 2.150 mW | imaging |
-| power_mon | at most 1.2 mW | 0.545 mW | monitor |
-| clgain_power_img | at most 4 mW | 2.60 mW | sample 11 |
-| clgain_power_mon | at most 1.2 mW | 0.691 mW | sample 11 |
-| bias_startup | at most 1 us | 0.0009 us | monitor, 200 ns ramp |
-| noise (stretch) | at most 200 uV | 332 uV, missed | imaging |
-| model_agreement | at most 2 mV | 0.416 mV | imaging |
-| sfdr (stretch) | at least 70 dB | 78.7 dB | imaging, from the model |
-| logic_bench and logic_reset | 0 | 0 and 0 | |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 7.75 ns, 0.114 ns | |
-
-The imaging start-up now settles its level shifts by cycle 28 at tt, against 25 cycles at ss_hot in the CI run above, because the preset ends six cycles later and the bias steps from monitor to imaging currents at the reset release (Control logic). That leaves less margin against 40 cycles at the slow corners, which have not been run. The held residue settles by cycle 11, well before the testbenches measure from cycle 30. The power rows of the mismatch samples moved (2.60 mW against 2.37 mW at worst in imaging mode), as did gain_mismatch (0.080% against 0.067%), because the 24 transistors of stage_ctrl's buffers come first in the stage's netlist and take mismatch draws of their own, so each fixed-seed sample gives the other devices other draws.
-
-### What moved
+### What moved before stage_ctrl
 
 Against the CI runs of commits 6b72655 and 5bce99c, which gave the same figures, three changes moved the figures. Each change was also run alone at some corners with `signoff sim`, outside CI, and those runs give the split below.
 
@@ -161,7 +148,7 @@ stage_ctrl (`rtl/stage_ctrl.sv`) is synthesisable SystemVerilog. It gives the st
 
 The MODE pin passes a two-stage synchroniser, and a new level is applied at a clock rise once it has been seen on two successive rises, so a pulse shorter than that is never applied. While the reset release passes its synchroniser, the applied mode is loaded from the synchronised pin, so the stage starts in the mode that the pin gives. The preset is asserted during reset and for four cycles after the release and after each applied change, and ready stays low for 40 cycles after either. ready also falls at once when the pin leaves the applied mode, through an asynchronously set flag, and rises again only after a whole conversion has run with the pin back, because the clock follows the pin and an excursion that is never applied still shortens the hold it spans.
 
-`make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. In the CI run of commit d22a59a the routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
+`make flow` runs `flow/run.sh`, which puts stage_ctrl through the stock OpenROAD flow on sky130hd, repairing timing at the slow and fast library corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the kit's nearest views outside the 1.7 to 1.9 V range). It then times the routed design at each corner alone with OpenSTA, a derate of 5% and the flow's extracted parasitics. In the CI run of commit 0ec8028 the routed block has 20 flip-flops among 88 cells on a die 48.8 um square. The latched code is constrained to arrive within 2 ns after the clock falls and to hold 1 ns past the rise, every output must be valid by the clock fall, and mode and rst_n are bounded to 10 ns with no hold check. The gate-level netlist stays in `build/flow/stage_ctrl/final.v`.
 
 ### In the transistor runs
 
@@ -181,21 +168,21 @@ The real-number model (`model/tenpull_model.sv`) is one SystemVerilog module, ru
 
 where c is the amplifier's own coupling from its outputs onto its input gates as a fraction of CF. It slews at SR while the remaining step exceeds SR tau, then settles with tau = 1 / (2 pi beta GBW), and the value reached at the end of the hold is kept. The refresh ripple and m times the previous held residue are added to it. The code latch closes a clock-generator delay after the clock falls.
 
-The model bench measures every parameter on the transistors at the same corner, in five ngspice runs that it makes through the sign-off's corner header and netlists. A0, GBW, beta and c come from the loop testbench's method at zero residue, and SR, v_os, the ripple, m and the delay from a transient of zero and full-scale conversions. The table lists the parameters at tt from the CI run of commit 882fefa, with the OTA extracted.
+The model bench measures every parameter on the transistors at the same corner, in five ngspice runs that it makes through the sign-off's corner header and netlists. A0, GBW, beta and c come from the loop testbench's method at zero residue, and SR, v_os, the ripple, m and the delay from a transient of zero and full-scale conversions. The table lists the parameters at tt from the CI run of commit 0ec8028, with the OTA extracted.
 
 | Parameter | Imaging | Monitor |
 | --- | ---: | ---: |
-| A0 | 10,078 | 6,983 |
-| GBW (loop crossover over beta) | 372 MHz | 111 MHz |
+| A0 | 10,081 | 6,983 |
+| GBW (loop crossover over beta) | 373 MHz | 111 MHz |
 | beta | 0.1051 | 0.1052 |
-| c | 2.27e-4 | 2.32e-4 |
+| c | 2.27e-4 | 2.33e-4 |
 | SR | 0.309 V/ns | 0.089 V/ns |
-| v_os | +22 uV | -84 uV |
-| ripple | -5.3 nV | -6.0 nV |
-| m | 9.5e-5 | 7.9e-5 |
+| v_os | +22 uV | -83 uV |
+| ripple | -22 nV | -21 nV |
+| m | 9.6e-5 | 7.9e-5 |
 | delay | 5.17 ns | 5.17 ns |
 
-The stage does not slew in a full-scale step at tt, so SR is the steepest rate seen in the direction of the step. The bench then runs the transfer testbench's 24 conversions on the transistors at tt in imaging mode and on the model, and model_agreement is the largest difference of the end-of-hold residue. The transistor residue is read 0.3 ns before the clock rises, where the next stage's bottom plates start to open. The model is not compared with the value that the next stage holds, because that adds 1.2 to 1.3 mV of the next stage's own sampling error (Design failures, Testbenches). The remaining 0.43 mV follows the input level, because the input path's gain is about 0.01% above the reference path's, and a single gain cannot carry that.
+The stage does not slew in a full-scale step at tt, so SR is the steepest rate seen in the direction of the step. The bench then runs the transfer testbench's 24 conversions on the transistors at tt in imaging mode and on the model, and model_agreement is the largest difference of the end-of-hold residue. The transistor residue is read 0.3 ns before the clock rises, where the next stage's bottom plates start to open. The model is not compared with the value that the next stage holds, because that adds 1.2 to 1.3 mV of the next stage's own sampling error (Design failures, Testbenches). The remaining 0.42 mV follows the input level, because the input path's gain is about 0.01% above the reference path's, and a single gain cannot carry that.
 
 The SFDR is taken from the model alone, with 409 cycles of a full-scale tone in 4096 conversions at 10 MS/s (0.9985 MHz), the input reconstructed with an ideal back end as (residue + (k - 3) vref) / 4 and k from an ideal flash.
 
@@ -232,27 +219,29 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit d22a59a, with an empty HOME and nothing else on the machine, took 1564 s of wall time on 8 cores. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit 0ec8028, with an empty HOME and nothing else on the machine, took 2324 s of wall time on 8 cores, 524 s over the 30 minutes that CI aims at. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
-| startup | 10 | 2617 | 304 | ff_hot, imaging | 213466 | 78561 | 1097198 |
-| settle | 10 | 2240 | 267 | ss_cold, imaging | 134312 | 37249 | 641749 |
-| clgain | 24 | 1712 | 96 | tt, monitor, sample 5 | 116209 | 24520 | 614521 |
-| loop | 10 | 1368 | 188 | ss_hot, imaging | 47539 | 10334 | 377270 |
-| noise | 10 | 1198 | 139 | ss_cold, monitor | 44156 | 9719 | 261310 |
-| transfer | 10 | 1038 | 123 | ff_cold, monitor | 77829 | 16634 | 413671 |
-| ota_gain (signoff/ota.toml) | 5 | 850 | 178 | ff_cold | 78796 | 5873 | 267972 |
-| model | 5 | 771 | 171 | tt, monitor steps | 38781 | 9331 | 206370 |
-| transfer, planted circuit fault | 2 | 228 | 120 | tt, imaging | 15595 | 3481 | 80972 |
-| transfer, planted layout fault | 2 | 197 | 102 | tt, monitor | 15605 | 3482 | 81278 |
-| power | 2 | 153 | 84 | tt, imaging | 11345 | 2563 | 59626 |
-| bias_startup | 20 | 49 | 6 | ss_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
-| all | 110 | 12421 | | | 1006403 | 201767 | 4529905 |
+| startup | 10 | 3052 | 390 | ff_hot, monitor | 213698 | 78700 | 1103687 |
+| settle | 10 | 2941 | 339 | ss_cold, imaging | 136082 | 37319 | 653381 |
+| clgain | 24 | 2246 | 120 | tt, imaging, sample 1 | 117140 | 25502 | 643410 |
+| modeswitch | 5 | 1921 | 404 | ff_cold | 116781 | 18595 | 562344 |
+| loop | 10 | 1625 | 230 | ss_hot, imaging | 48427 | 10369 | 403116 |
+| transfer | 10 | 1476 | 197 | ff_hot, imaging | 80576 | 16753 | 430838 |
+| noise | 10 | 1435 | 191 | ss_cold, monitor | 44665 | 9709 | 276274 |
+| ota_gain (signoff/ota.toml) | 5 | 1036 | 220 | ff_cold | 78796 | 5873 | 267972 |
+| model | 5 | 915 | 221 | tt, imaging steps | 39448 | 9245 | 210205 |
+| transfer, planted layout fault | 2 | 271 | 136 | tt, monitor | 16128 | 3368 | 84267 |
+| transfer, planted feedback-capacitor fault | 2 | 265 | 140 | tt, monitor | 16122 | 3371 | 84137 |
+| power | 2 | 184 | 102 | tt, monitor | 11726 | 2435 | 61769 |
+| power, planted mirror fault | 1 | 95 | 95 | tt, monitor | 6055 | 1259 | 31737 |
+| bias_startup | 20 | 41 | 4 | ss_hot, monitor, 100 us ramp | 212770 | 20 | 427968 |
+| all | 116 | 17501 | | | 1138414 | 222518 | 5241105 |
 
-The logic and flow testbenches run no ngspice. In that run the logic testbench took under a second, and the flow took 206 s of wall time on one core (127 to 151 s of CPU time in runs outside CI). The model testbench runs its five transistor runs three at a time, because it starts after the transfer runs and would otherwise end alone, and it took 310 s of wall time. The stage's rows end after 1422 s, with the model testbench, and the two planted faults' reruns take the last 128 s.
+The logic testbench and the flow run no ngspice. The flow takes one core for three to four minutes, and the logic testbench and its planted fault under a second each. The stage's specification rows ended after 2144 s and the planted faults' reruns took the last 152 s.
 
-The same testbenches do not always take the same CPU time. The runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s (over the aim of 30 minutes), 1647 s and 1629 s. The run of commit a75f71e, without the model testbench, the planted circuit fault and the flow, took 10,689 CPU seconds and 1390 s. The model testbench and the planted circuit fault add about 1,000 CPU seconds, and the flow one core for three to four minutes. No single run holds the wall time: the longest (start-up at ff_hot, 304 s) is short beside the total divided by eight. Start-up is the largest share, because its 60 cycles are all measured at reltol 1e-4, followed by settle and clgain.
+No single run holds the wall time. The longest, the modeswitch testbench at ff_cold with 404 s, is short beside the total of 17,501 CPU seconds divided by eight, so the wall time follows the total. Against the run of commit d22a59a (4,529,905 iterations, 12,421 CPU seconds, 1564 s) this run made 16% more iterations. The modeswitch testbench brought 562,344 of them, stage_ctrl in d_cosim and its buffers about 117,000 more over the other testbenches, and the mirror fault's power rerun 31,737. Each iteration also cost more than in that run (3.3 against 2.7 ms), about as much as the same testbenches varied between earlier runs: the runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s, 1647 s and 1629 s. The 30 minutes would need about 23% of the CPU time taken away, and the largest shares are start-up (its 60 cycles are all measured at reltol 1e-4), settle and clgain, followed by the modeswitch testbench. Before it was added, the modeswitch testbench was run at tt outside CI, beside other runs, and took 334 CPU seconds and 111,970 iterations.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 
@@ -269,20 +258,6 @@ stage_ctrl was put into the transfer testbench at tt in imaging mode in two form
 
 The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The gate level costs 71% more CPU time than the RTL in d_cosim even with the lowered trtol, so the stage runs the RTL in d_cosim. It runs through Verilator rather than Icarus, because Icarus cannot run a second time in one ngspice process, which the loop and noise testbenches need (Design failures, Logic in the transistor runs). In `signoff sim` runs of the transfer testbench at tt on the present design, the imaging run took 41,493 iterations and the monitor run 42,612, with the RTL through Icarus and through Verilator alike, and the figures agreed to the last digit.
 
-The runs at tt of the table under Results (With stage_ctrl in the transistor runs) cost what is listed below, with six to eight runs on the machine. Where CI runs a testbench at tt only (power, clgain, model), the iterations can be set beside the table above. Those of power rose by 3.5%, of clgain by 4.6% and of model by 2.4%. The other testbenches made about as many iterations for each run as the average over the corners in CI.
-
-| Testbench | Runs | CPU s | Largest run s | Accepted points | Rejected | Iterations |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| clgain | 24 | 1909 | 98 | 116835 | 25496 | 642612 |
-| model | 5 | 717 | 162 | 39377 | 9244 | 211392 |
-| startup | 2 | 603 | 314 | 42818 | 16018 | 219471 |
-| settle | 2 | 393 | 202 | 27073 | 7269 | 127794 |
-| loop | 2 | 297 | 152 | 9543 | 2078 | 68263 |
-| noise | 2 | 239 | 125 | 8763 | 1943 | 50495 |
-| transfer | 2 | 208 | 110 | 16083 | 3370 | 84105 |
-| power | 2 | 171 | 93 | 11700 | 2435 | 61702 |
-| bias_startup | 4 | 11 | 5 | 42553 | 4 | 85584 |
-
 ## Documents
 
 | Document | Contents |
@@ -293,6 +268,7 @@ The runs at tt of the table under Results (With stage_ctrl in the transistor run
 | `doc/crossed_corners_extracted.md` | Twelve testbench and corner pairs of that sweep run again on the extracted OTA (`python3 sweeps/crossed.py --pairs`) |
 | `doc/crossed_corners_lvt.md` | The start-up testbench at three cold crossed corners and the settle testbench at fs_cold_lv, run again after the refresh gates got LVT nfets |
 | `doc/noise_breakdown.md` | The noise estimate by device group |
+| `doc/noise_attempts.md` | Three attempts at the noise row and the analysis of what its limit needs |
 | `doc/ota_schematic.png`, `doc/ota_layout.png` | The OTA schematic and its layout |
 
-The three crossed-corner documents were made on the earlier layout of the OTA, before its halves were mirrored, and the noise breakdown (on the schematics) with the earlier reading of the feedback factor. None of their runs has been repeated since.
+The three crossed-corner documents were made on the earlier layout of the OTA, before its halves were mirrored, and the noise breakdown (on the schematics) with the earlier reading of the feedback factor. None of their runs has been repeated since, and none of them has stage_ctrl in the circuit.

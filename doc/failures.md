@@ -97,6 +97,8 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 
 **The model bench first read the output kick as slew.** The largest slope of the output over half a nanosecond of a full-scale hold gave 0.375 V/ns in monitor mode against 0.309 V/ns in imaging mode, because as phi2 rises the output first kicks against the step, by about 0.38 V (imaging) and 0.26 V (monitor), faster than it then rises. The slope is now taken in the direction of the step only, and reads 0.31 V/ns (imaging) and 0.09 V/ns (monitor) at tt. With the loop's time constants of 4.1 and 13.7 ns these rates are about what a linear step of the size seen gives, so the model does not slew in a full-scale step at tt (`signoff sim signoff/tenpull.toml model --corner tt`, extracted OTA, outside CI).
 
+**The mode-change testbench asked for ready in the conversion in which the pin moves.** It first demanded that ready be high at the last conversion of each mode, and at tt it gave no figure, because the pin moves in that conversion's hold and stage_ctrl drops ready at once, as it must. The testbench now asks only that ready has risen in each mode, and counts every conversion presented while ready is high (`signoff sim signoff/tenpull.toml modeswitch --corner tt`, outside CI).
+
 ## Logic
 
 **stage_ctrl came out of reset in monitor mode whatever the pin said.** The applied mode was reset to monitor, so after a reset released in imaging mode the stage ran its first conversions at a quarter of its current and then applied a mode change of its own, four rises after the release took effect. The logic testbench found the applied mode at 0 while the pin had stood at 1 for four rises. In a transistor run this puts the 4:1 bias step of a mode change into every imaging start-up, and it stretched the preset to eight cycles after the release and the wait for ready to 44. The release now takes three rises, and while it passes its synchroniser the applied mode is loaded from the synchronised pin, so the preset and ready count start from the release with the pin's mode applied. The applied mode and the pin synchroniser are reset by rst_n itself. Apart from the synchroniser's first stage, each of them is loaded with its own reset value on the first rise after rst_n rises, so the asynchronous release cannot leave the applied mode metastable.
