@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gatelevel"
+KIT = ROOT / "tests" / "fixtures" / "gatelevel" / "kit.spice"
 SPEC = importlib.util.spec_from_file_location("gatelevel", ROOT / "tools" / "gatelevel.py")
 gatelevel = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(gatelevel)
@@ -17,7 +18,7 @@ PORTS = "vdd vss a0 a1 b y"
 def run(tmp_path, verilog, ports=PORTS):
     output = tmp_path / "pair.spice"
     status = gatelevel.main([str(CASES / verilog), str(CASES / "two_cells.spef"), str(output),
-                             "--kit", str(CASES / "kit.spice"), "--ports", ports])
+                             "--kit", str(KIT), "--ports", ports])
     return status, output
 
 
@@ -58,4 +59,4 @@ def test_spef_net_not_in_netlist():
     with pytest.raises(gatelevel.NetlistError, match="not in the netlist"):
         gatelevel.write((CASES / "two_cells.v").read_text(),
                         "*C_UNIT 1 PF\n*NAME_MAP\n*1 other\n*D_NET *1 0.001\n",
-                        (CASES / "kit.spice").read_text(), PORTS.split())
+                        KIT.read_text(), PORTS.split())
