@@ -232,12 +232,15 @@ none, and the testbench, row or test that covers it.
      - Every leaf schematic was a grid of devices joined by labels, so the
        topology could not be reviewed.
      - medium
-     - ota, sampler and bias are drawn as circuits with mirrored halves and
-       wires. Each redrawn netlist matched the previous one in netgen
-       ("Circuits match uniquely") before the switch changes of T1 and T3.
-       cdac and clkgen are still drawn as grids.
-     - The netgen comparisons of the redraw. The cdac and clkgen redraw
-       stands in the pending list.
+     - Every leaf is drawn as a circuit with mirrored halves and wires. The
+       netlists of ota, sampler and bias matched their previous ones in
+       netgen ("Circuits match uniquely") before the switch changes of T1
+       and T3. cdac (six unit slices, P side mirrored below N) and clkgen
+       (the NOR pair mirrored about its feedback delays) were redrawn last,
+       and their netlists are identical to the previous ones, text and
+       device order alike, so the mismatch draws did not move.
+     - The netgen comparisons of each redraw (198 devices in cdac and 78 in
+       clkgen, "Circuits match uniquely").
    * - T7
      - The noise stretch row is missed by two times, because the CM pairs
        that R1 requires add their noise to the differential signal.
