@@ -235,7 +235,7 @@ none, and the testbench, row or test that covers it.
      - Every leaf is drawn as a circuit with mirrored halves and wires. The
        netlists of ota, sampler and bias matched their previous ones in
        netgen ("Circuits match uniquely") before the switch changes of T1
-       and T3. cdac (six unit slices, P side mirrored below N) and clkgen
+       and T3. cdac (six unit slices, N side mirrored below P) and clkgen
        (the NOR pair mirrored about its feedback delays) were redrawn last,
        and their netlists are identical to the previous ones, text and
        device order alike, so the mismatch draws did not move.
