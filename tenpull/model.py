@@ -43,7 +43,8 @@ CLOSED_ABOVE = ("a0", "gbw", "beta", "slew")
 # the next stage's bottom plates start to open this long before the clock rises
 END_OF_HOLD = stimulus.NEXT_EARLY
 
-WORKERS = 3
+# TENPULL_MODEL_WORKERS lowers the number of transistor runs at a time on a shared machine
+WORKERS = int(os.environ.get("TENPULL_MODEL_WORKERS") or 3)
 NGSPICE_TIMEOUT = 3600
 ICARUS_TIMEOUT = 300
 RUSAGE = {
@@ -380,12 +381,52 @@ def run_model(folder, parameters_path, conversions, mode, vref, name):
     return np.array([held[index] for index in range(len(conversions))])
 
 
+AGREEMENT_COLUMNS = ("label", "vin", "code", "ideal", "transistors", "model")
+
+
+def write_agreement(path, rows):
+    lines = ["# " + " ".join(AGREEMENT_COLUMNS)]
+    lines += [f"{label} {vin:.9e} {code} {ideal:.9e} {transistors:.9e} {model:.9e}"
+              for label, vin, code, ideal, transistors, model in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_agreement(path):
+    """Rows of the end-of-hold comparison that agreement writes, as dicts of AGREEMENT_COLUMNS."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such agreement file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(AGREEMENT_COLUMNS):
+            raise ParameterError(f"{path} line {number} is not '{' '.join(AGREEMENT_COLUMNS)}': {line}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ParameterError(f"{path} line {number} has no number: {line}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ParameterError(f"{path} line {number} is not finite: {line}")
+        rows.append(dict(zip(AGREEMENT_COLUMNS, [fields[0], values[0], int(values[1])] + values[2:])))
+    if not rows:
+        raise ParameterError(f"{path}: no conversions")
+    return rows
+
+
 def agreement(folder, parameters_path, residues, vref):
     """Largest difference between the model's and the transistors' end-of-hold residues."""
     conversions = schedule.transfer()
     held = run_model(folder, parameters_path, [(c.vin, c.code) for c in conversions], MODES["imaging"], vref, "transfer")
     model = {c.label: value for c, value in zip(conversions, held) if c.label != "warmup"}
     label, difference = measure.max_error(model, residues)
+
+    # each conversion kept for plots, beside the figure
+    measured = [c for c in conversions if c.label != "warmup"]
+    write_agreement(Path(folder) / "agreement.txt", [
+        (c.label, c.vin, c.code, schedule.ideal_residue(c.vin, c.code, vref), residues[c.label], model[c.label])
+        for c in measured])
     print(f"* largest difference at {label}: model {model[label]:.6f} V, transistors {residues[label]:.6f} V")
     return difference
 

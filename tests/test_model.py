@@ -212,3 +212,34 @@ def test_step_figures_need_phi2():
     data["v(xdut.xcore.phi2)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="crossing"):
         model.step_figures(timeline, 1, data, 1.8, LINEAR)
+
+
+def test_agreement_keeps_each_conversion(tmp_path):
+    from tenpull import schedule
+
+    path = parameters(tmp_path)
+    conversions = [c for c in schedule.transfer() if c.label != "warmup"]
+    model_held = model.run_model(tmp_path / "alone", path, [(c.vin, c.code) for c in schedule.transfer()], 1, 1.0, "transfer")
+    residues = {c.label: value + 0.5e-3 for c, value in zip(schedule.transfer(), model_held) if c.label != "warmup"}
+    residues["k6_full"] -= 1.5e-3
+    assert model.agreement(tmp_path, path, residues, 1.0) == pytest.approx(1e-3, abs=1e-9)
+
+    rows = model.read_agreement(tmp_path / "agreement.txt")
+    assert [row["label"] for row in rows] == [c.label for c in conversions]
+    for row, conversion in zip(rows, conversions):
+        assert row["code"] == conversion.code
+        assert row["ideal"] == pytest.approx(4 * conversion.vin - (conversion.code - 3), abs=1e-9)
+        difference = row["model"] - row["transistors"]
+        assert difference == pytest.approx(1e-3 if row["label"] == "k6_full" else -0.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("line", ["k3_centre 0.0 3 0.0 0.001", "k3_centre 0.0 three 0.0 0.001 0.0", "k3_centre 0 3 nan 0 0"])
+def test_garbled_agreement_file_fails(tmp_path, line):
+    path = tmp_path / "agreement.txt"
+    model.write_agreement(path, [("k0_low", -0.875, 0, -0.5, -0.5001, -0.5002)])
+    assert model.read_agreement(path)[0]["transistors"] == pytest.approx(-0.5001)
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(model.ParameterError, match="line 3"):
+        model.read_agreement(path)
+    with pytest.raises(model.ParameterError, match="no such"):
+        model.read_agreement(tmp_path / "absent.txt")
