@@ -8,7 +8,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup netlist stimulus layout cosim gatelevel stage test sim signoff logic flow crossed noise-breakdown cost clean
+.PHONY: all setup netlist stimulus layout cosim gatelevel stage test sim signoff logic flow crossed noise-breakdown plots cost clean
 
 all: netlist stimulus layout cosim
 
@@ -121,6 +121,11 @@ crossed: setup all
 # noise estimate by device group, recorded in doc/noise_breakdown.md
 noise-breakdown: setup all
 	PYTHONPATH=. $(PYTHON) sweeps/noise_breakdown.py
+
+# figures of doc/datasheet.md, from signoff sim runs under build/plots. a run folder
+# without its commit stamp is run again, two at a time
+plots: setup all
+	$(PYTHON) tools/plots.py
 
 # cpu time and time points of every run of the last sign-off, from the rusage lines in its logs
 RUNS ?= build/signoff/$(basename $(notdir $(CONFIG)))
