@@ -294,6 +294,16 @@ def transfer_errors(run, data):
     return rows
 
 
+def mark_limit(axis, bound, label_at, span):
+    """A symmetric limit in mV against the differential input."""
+    axis.axhline(bound, color="C3", ls="--", lw=1)
+    axis.axhline(-bound, color="C3", ls="--", lw=1)
+    axis.axhline(0, color="0.4", lw=0.8)
+    axis.text(-1.05, label_at, f"limit ±{bound:g} mV", color="C3", fontsize=8, va="top")
+    axis.set_ylim(-span * bound, span * bound)
+    axis.set_xlim(-1.1, 1.1)
+
+
 def transfer_figure(corner, path):
     mode = 1
     run = post.Run("transfer", run_folder("transfer", corner, mode), environ(corner, mode))
@@ -305,12 +315,7 @@ def transfer_figure(corner, path):
     for code in range(schedule.LEVELS):
         points = np.array(sorted((vin, error) for vin, level, error in rows if level == code))
         axis.plot(points[:, 0], 1e3 * points[:, 1], "o-", ms=5, lw=0.8, color=f"C{code}", label=f"k = {code}")
-    axis.axhline(bound, color="C3", ls="--", lw=1)
-    axis.axhline(-bound, color="C3", ls="--", lw=1)
-    axis.axhline(0, color="0.4", lw=0.8)
-    axis.text(-1.05, bound - 1, f"limit ±{bound:g} mV", color="C3", fontsize=8, va="top")
-    axis.set_ylim(-1.2 * bound, 1.2 * bound)
-    axis.set_xlim(-1.1, 1.1)
+    mark_limit(axis, bound, bound - 1, 1.2)
     axis.set_xlabel("differential input vinp - vinn (V)")
     axis.set_ylabel("held residue - ideal (mV)")
     axis.set_title(f"Residue error of the {len(rows)} transfer conversions at {corner}, imaging mode, "
@@ -406,12 +411,7 @@ def model_figure(corner, path):
               label=f"model - transistors, largest {np.abs(against_model).max():.2f} mV")
     axis.plot(vin, against_ideal, "x", ms=5, color="C1",
               label=f"ideal equation - transistors, largest {np.abs(against_ideal).max():.2f} mV")
-    axis.axhline(bound, color="C3", ls="--", lw=1)
-    axis.axhline(-bound, color="C3", ls="--", lw=1)
-    axis.axhline(0, color="0.4", lw=0.8)
-    axis.text(-1.05, bound - 0.1, f"limit ±{bound:g} mV", color="C3", fontsize=8, va="top")
-    axis.set_ylim(-1.3 * bound, 1.3 * bound)
-    axis.set_xlim(-1.1, 1.1)
+    mark_limit(axis, bound, bound - 0.1, 1.3)
     axis.set_xlabel("differential input vinp - vinn (V)")
     axis.set_ylabel("end-of-hold residue difference (mV)")
     axis.set_title(f"Model against the transistors, {len(rows)} transfer conversions at {corner}, imaging mode", fontsize=11)
