@@ -35,6 +35,8 @@ The amplifier is a two-stage push-pull OTA with cascode compensation, complement
 
 The leaf cells are xschem schematics in `cells/`, the top level is `spice/tenpull.sp`, and the testbenches are plain ngspice decks in `benches/`. The OTA core is drawn by one Magic script, `layout/ota.tcl`, and every stage testbench simulates its extraction (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads. stage_ctrl runs in every transistor run as its RTL in ngspice's d_cosim (Control logic).
 
+The datasheet (`doc/datasheet.md`) gives the stage's pins, operating conditions and electrical characteristics over the locked corners for the designer who places it in a pipeline channel, with its main curves.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -55,6 +57,8 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 ## Results
 
 The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 0ec8028 (2026-12-21), alone on the machine, with the OTA core extracted from its layout, stage_ctrl's RTL in d_cosim and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, with all four planted faults caught. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
+
+The release sign-off on commit 2da64ba (Release sign-off, below), whose circuits are the same, printed every figure of the extracted column again to the last digit. The datasheet gives the minimum, typical and maximum of each row in both modes from that run, and the crossed corners document the worst of each row at twelve corners outside the lock.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
@@ -104,6 +108,17 @@ The four planted faults are caught in the same run, each planted in a copy of th
 | logic | stage_ctrl applies a MODE level seen at a single clock rise | logic_bench | 2 failed checks |
 
 The feedback-capacitor fault also lowers the feedback factor that the model takes, to 0.081 against 0.105 at tt (the loop testbench's fit on a faulted copy, outside CI). With the mirror fault, imaging mode runs one unit and power_img falls to 0.60 mW, which the row does not catch (`signoff sim` on a faulted copy of commit a591d6e, outside CI). The logic fault fails two checks of the logic testbench, one for each excursion that holds the pin across a single rise.
+
+### Release sign-off
+
+`signoff run --release` was run on each configuration on commit 2da64ba (2026-12-21), in a clone of its own, beside the crossed-corner sweep, so its 4,785 s of wall time say nothing of CI's. Both ended in SIGNOFF PASS, and nothing was printed as open.
+
+| Configuration | Verdict | Passed | Not applicable |
+| --- | --- | --- | --- |
+| signoff/tenpull.toml | SIGNOFF PASS | lock, spec (25 of 25 rows), faults (4 of 4) | logic, liberty, arcs, reference, rebuilt, goals |
+| signoff/ota.toml | SIGNOFF PASS | lock, pex, lvs (2 of 2), drc, spec (1 of 1) | lef, rebuilt, goals, faults |
+
+The noise stretch row was printed as missed (364.46 uV at ff_hot in imaging mode against 200 uV), which a stretch row does not gate, and its three recorded attempts stand in the locked limits. The rows of `signoff/pending` that the command does not judge are the project's own: noise (the same stretch row, with its figures) and signoff_sim_samples (a fault of `signoff sim` with mismatch samples, which `signoff run` does not meet). The not-applicable checks are those of a Liberty, which the stage, an analog block judged on its transistors and its model, does not have, and of rebuilt views, goals and a handed-over LEF, which it does not use.
 
 ### With stage_ctrl in the transistor runs
 
@@ -195,7 +210,7 @@ Two commands set up a fresh machine and run the design. Both install the Python 
 | `make stage` | Runs the transfer and settling testbenches at the typical corner in both modes and prints the main figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`: the OTA core alone, then the stage over every corner and the mismatch samples |
 
-`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, `make gatelevel` writes its routed netlist as the kit's standard cells in SPICE (`build/sim/stage_ctrl_gates.spice`, for the cost comparison only, running the flow first if its netlist is missing), and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), and `make noise-breakdown` writes `doc/noise_breakdown.md`. Neither is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
+`make sim BENCH=loop CORNER=ss_cold` runs one testbench at one corner, `make logic` runs the logic testbench and the reset test, `make flow` runs the flow of stage_ctrl, `make gatelevel` writes its routed netlist as the kit's standard cells in SPICE (`build/sim/stage_ctrl_gates.spice`, for the cost comparison only, running the flow first if its netlist is missing), and `make cost` prints the CPU time and time points of every run of the last sign-off from the `rusage` lines of its logs. `make crossed` runs the transfer, settle, startup and loop testbenches at the crossed corners of `sweeps/crossed.toml` and writes `doc/crossed_corners.md` (with `--pairs BENCH:CORNER,...` only those pairs, into the file given by `--output`), `make noise-breakdown` writes `doc/noise_breakdown.md`, and `make plots` draws the datasheet's figures into `doc/figures/` with `tools/plots.py` from `signoff sim` runs at tt and ss_hot that it makes under `build/plots/` (about 3,000 CPU seconds, two runs at a time). None of these is part of CI. The corners and the limits are locked in `signoff/tenpull.limits.toml`, which `signoff/tenpull.toml` includes. The project needs the `signoff` command on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD, OpenSTA, the stock OpenROAD flow scripts under `$FLOW_HOME` and the SKY130 PDK under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then every item that is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Testbenches
 
@@ -262,13 +277,13 @@ The residue errors (err_mv) of the four runs lie between 1.06 and 1.29 mV. The g
 
 | Document | Contents |
 | --- | --- |
+| `doc/datasheet.md` | The stage's datasheet: function, pins, operating conditions, electrical characteristics over the locked corners, timing, noise, crossed corners and mismatch |
+| `doc/figures/` | The datasheet's plots, drawn by `make plots` |
 | `doc/design_review.rst` | Faults found in the plan, their fixes and the testbenches that cover them |
 | `doc/failures.md` | Design failures met while the stage was built, with cause and fix |
-| `doc/crossed_corners.md` | The crossed-corner sweep, with its date, commit and every failure |
-| `doc/crossed_corners_extracted.md` | Twelve testbench and corner pairs of that sweep run again on the extracted OTA (`python3 sweeps/crossed.py --pairs`) |
-| `doc/crossed_corners_lvt.md` | The start-up testbench at three cold crossed corners and the settle testbench at fs_cold_lv, run again after the refresh gates got LVT nfets |
+| `doc/crossed_corners.md` | The crossed-corner sweep of the finished stage, with its date, commit and every failure |
 | `doc/noise_breakdown.md` | The noise estimate by device group |
 | `doc/noise_attempts.md` | Three attempts at the noise row and the analysis of what its limit needs |
 | `doc/ota_schematic.png`, `doc/ota_layout.png` | The OTA schematic and its layout |
 
-The three crossed-corner documents were made on the earlier layout of the OTA, before its halves were mirrored, and the noise breakdown (on the schematics) with the earlier reading of the feedback factor. None of their runs has been repeated since, and none of them has stage_ctrl in the circuit.
+The noise breakdown was made on the schematics with the earlier reading of the feedback factor, and has not been run again since.
