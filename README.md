@@ -58,7 +58,7 @@ Every refresh and preset switch of the OTA is a transmission gate, because a sin
 
 The stage figures below come from the `signoff run signoff/tenpull.toml` inside one `.ci/run` on a clean clone of commit 0ec8028 (2026-12-21), alone on the machine, with the OTA core extracted from its layout, stage_ctrl's RTL in d_cosim and the other blocks as schematics. That run ended in SIGNOFF PASS for both configurations, with all four planted faults caught. The model rows compare the real-number model with the transistors, and the logic and flow rows judge stage_ctrl alone. The schematic column comes from a `signoff run` outside CI on the same circuit before the layout was drawn in (the schematics of commit b6b2360). Each figure is the worst over the corners of the lock (tt 1.8 V 27 C, ss 1.7 V at -20 C and 85 C, ff 1.9 V at -20 C and 85 C) and both modes, with the corner and mode where it occurs.
 
-The release sign-off on commit 2da64ba (Release sign-off, below), whose circuits are the same, printed every figure of the extracted column again to the last digit. The datasheet gives the minimum, typical and maximum of each row in both modes from that run, and the crossed corners document the worst of each row at twelve corners outside the lock.
+The release sign-off on commit 2da64ba (Release sign-off, below) and the `.ci/run` of commit 70cbf15, whose circuits are the same, printed every figure of the extracted column again, to the last digit given here, and caught the four planted faults with the same figures. The datasheet gives the minimum, typical and maximum of each row in both modes from that run, and the crossed corners document the worst of each row at twelve corners outside the lock.
 
 | Row | Limit | Extracted OTA | Where | Schematic |
 | --- | --- | --- | --- | --- |
@@ -234,29 +234,29 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit 0ec8028, with an empty HOME and nothing else on the machine, took 2324 s of wall time on 8 cores, 524 s over the 30 minutes that CI aims at. The `.ci/run` of commit ea9b373, which changed only documents and the place of a test fixture, gave the same figures and made exactly the same iterations, but took 21,259 CPU seconds and 2767 s of wall time, 967 s over the aim. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what that run printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit 70cbf15 (2026-12-21), with an empty HOME and nothing else on the machine, took 2399 s of wall time on 8 cores, 599 s over the 30 minutes that CI aims at. It ended in SIGNOFF PASS for both configurations with every figure of the release sign-off and all four planted faults caught. Earlier runs of the same testbenches made exactly the same iterations and took 2324 s (commit 0ec8028) and 2767 s (commit ea9b373). The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what the run of commit 70cbf15 printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
-| startup | 10 | 3052 | 390 | ff_hot, monitor | 213698 | 78700 | 1103687 |
-| settle | 10 | 2941 | 339 | ss_cold, imaging | 136082 | 37319 | 653381 |
-| clgain | 24 | 2246 | 120 | tt, imaging, sample 1 | 117140 | 25502 | 643410 |
-| modeswitch | 5 | 1921 | 404 | ff_cold | 116781 | 18595 | 562344 |
-| loop | 10 | 1625 | 230 | ss_hot, imaging | 48427 | 10369 | 403116 |
-| transfer | 10 | 1476 | 197 | ff_hot, imaging | 80576 | 16753 | 430838 |
-| noise | 10 | 1435 | 191 | ss_cold, monitor | 44665 | 9709 | 276274 |
-| ota_gain (signoff/ota.toml) | 5 | 1036 | 220 | ff_cold | 78796 | 5873 | 267972 |
-| model | 5 | 915 | 221 | tt, imaging steps | 39448 | 9245 | 210205 |
-| transfer, planted layout fault | 2 | 271 | 136 | tt, monitor | 16128 | 3368 | 84267 |
-| transfer, planted feedback-capacitor fault | 2 | 265 | 140 | tt, monitor | 16122 | 3371 | 84137 |
-| power | 2 | 184 | 102 | tt, monitor | 11726 | 2435 | 61769 |
-| power, planted mirror fault | 1 | 95 | 95 | tt, monitor | 6055 | 1259 | 31737 |
-| bias_startup | 20 | 41 | 4 | ss_hot, monitor, 100 us ramp | 212770 | 20 | 427968 |
-| all | 116 | 17501 | | | 1138414 | 222518 | 5241105 |
+| settle | 10 | 3248 | 382 | ff_cold, imaging | 136082 | 37319 | 653381 |
+| startup | 10 | 3108 | 354 | ss_hot, monitor | 213698 | 78700 | 1103687 |
+| modeswitch | 5 | 1957 | 409 | ss_cold | 116781 | 18595 | 562344 |
+| noise | 10 | 1949 | 263 | ss_cold, monitor | 44665 | 9709 | 276274 |
+| transfer | 10 | 1865 | 226 | ff_hot, monitor | 80576 | 16753 | 430838 |
+| clgain | 24 | 1844 | 114 | tt, monitor, sample 1 | 117140 | 25502 | 643410 |
+| loop | 10 | 1613 | 203 | ss_hot, imaging | 48427 | 10369 | 403116 |
+| ota_gain (signoff/ota.toml) | 5 | 1219 | 253 | ff_cold | 78796 | 5873 | 267972 |
+| model | 5 | 1188 | 282 | tt, imaging steps | 39448 | 9245 | 210205 |
+| power | 2 | 257 | 138 | tt, monitor | 11726 | 2435 | 61769 |
+| transfer, planted layout fault | 2 | 185 | 102 | tt, imaging | 16128 | 3368 | 84267 |
+| transfer, planted feedback-capacitor fault | 2 | 176 | 91 | tt, monitor | 16122 | 3371 | 84137 |
+| power, planted mirror fault | 1 | 67 | 67 | tt, monitor | 6055 | 1259 | 31737 |
+| bias_startup | 20 | 46 | 5 | ff_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
+| all | 116 | 18722 | | | 1138414 | 222518 | 5241105 |
 
-The logic testbench and the flow run no ngspice. The flow takes one core for three to four minutes, and the logic testbench and its planted fault under a second each. The stage's specification rows ended after 2144 s and the planted faults' reruns took the last 152 s.
+The logic testbench and the flow run no ngspice. The flow takes one core for three to four minutes, and the logic testbench and its planted fault under a second each. The stage's specification rows ended after 2249 s and the planted faults' reruns took the last 114 s.
 
-No single run holds the wall time. The longest, the modeswitch testbench at ff_cold with 404 s, is short beside the total of 17,501 CPU seconds divided by eight, so the wall time follows the total. Against the run of commit d22a59a (4,529,905 iterations, 12,421 CPU seconds, 1564 s) this run made 16% more iterations. The modeswitch testbench brought 562,344 of them, stage_ctrl in d_cosim and its buffers about 117,000 more over the other testbenches, and the mirror fault's power rerun 31,737. Each iteration also cost more than in that run (3.3 against 2.7 ms), about as much as the same testbenches varied between earlier runs: the runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s, 1647 s and 1629 s. The 30 minutes would need about 23% of the CPU time taken away, and the largest shares are start-up (its 60 cycles are all measured at reltol 1e-4), settle and clgain, followed by the modeswitch testbench. Before it was added, the modeswitch testbench was run at tt outside CI, beside other runs, and took 334 CPU seconds and 111,970 iterations.
+No single run holds the wall time. The longest, the modeswitch testbench at ss_cold with 409 s, is short beside the total of 18,722 CPU seconds divided by eight, so the wall time follows the total. Against the run of commit d22a59a (4,529,905 iterations, 12,421 CPU seconds, 1564 s) these runs make 16% more iterations. The modeswitch testbench brought 562,344 of them, stage_ctrl in d_cosim and its buffers about 117,000 more over the other testbenches, and the mirror fault's power rerun 31,737. Each iteration also cost more than in that run (3.6 against 2.7 ms), about as much as the same testbenches varied between earlier runs: the runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s, 1647 s and 1629 s. The 30 minutes would need about a quarter of the CPU time taken away, and the largest shares are settle, start-up (its 60 cycles are all measured at reltol 1e-4) and the modeswitch testbench, followed by noise, transfer and clgain. Every transient testbench spends most of its run in a 30-cycle warm-up, which the start-up of the level shifts (up to 28 cycles at the locked corners) sets. Before it was added, the modeswitch testbench was run at tt outside CI, beside other runs, and took 334 CPU seconds and 111,970 iterations.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 
