@@ -156,19 +156,25 @@ def require_still(values, band, name, first=STILL_FROM):
         )
 
 
+def level_shifts(run, data, cycles):
+    """Each level shift of LEVEL_SHIFTS, one value for each cycle given."""
+    # averaged over the second half of each sample phase, after their refresh,
+    # because a shift of 10 mV is read to tens of microvolts and a single point
+    # lies between time steps of up to 16 ns
+    windows = [(run.at(c.rise) + 0.5 * (run.at(c.fall) - run.at(c.rise)), run.at(c.fall) - 1e-9) for c in cycles]
+    shifts = {}
+    for gate, source in LEVEL_SHIFTS:
+        difference = data[gate] - data[source]
+        shifts[gate, source] = np.array([measure.window_mean(data["time"], difference, start, stop) for start, stop in windows])
+    return shifts
+
+
 def startup(run):
     names = sorted({node for pair in LEVEL_SHIFTS for node in pair})
     data = run.load(names + list(HELD))
-    time = data["time"]
     cycles = [c for c in run.timeline if c.conversion is not None]
-    # level shifts averaged over the second half of each sample phase, after
-    # their refresh, because a shift of 10 mV is read to tens of microvolts and a
-    # single point lies between time steps of up to 16 ns
-    windows = [(run.at(c.rise) + 0.5 * (run.at(c.fall) - run.at(c.rise)), run.at(c.fall) - 1e-9) for c in cycles]
     ls_first = 0
-    for gate, source in LEVEL_SHIFTS:
-        difference = data[gate] - data[source]
-        shift = np.array([measure.window_mean(time, difference, start, stop) for start, stop in windows])
+    for (gate, source), shift in level_shifts(run, data, cycles).items():
         final = shift[-1]
         band = LEVEL_SHIFT_BAND * abs(final)
         require_still(shift, band, f"level shift {gate} to {source}")

@@ -331,11 +331,8 @@ def transfer_figure(corner, path):
 
 def level_shift_fractions(run, data, cycles):
     """Each level shift, averaged as the start-up testbench averages it, over its final value."""
-    windows = [(run.at(c.rise) + 0.5 * (run.at(c.fall) - run.at(c.rise)), run.at(c.fall) - 1e-9) for c in cycles]
     fractions = {}
-    for gate, source in post.LEVEL_SHIFTS:
-        difference = data[gate] - data[source]
-        shift = np.array([measure.window_mean(data["time"], difference, start, stop) for start, stop in windows])
+    for (gate, source), shift in post.level_shifts(run, data, cycles).items():
         if shift[-1] == 0:
             raise PlotError(f"level shift {gate} to {source} ends at zero")
         fractions[gate, source] = shift / shift[-1]
