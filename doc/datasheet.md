@@ -112,6 +112,8 @@ The figures below come from the release sign-off, `signoff run --release` on com
 | OTA DC gain, OTA alone (ota_dc_gain) | extracted OTA in a switched-capacitor loop, outputs at 0 and ±1 V | at least 66 | 76.9 | 79.8 | 82.1 | n/a | n/a | n/a | dB | extracted OTA (alone) |
 | Input-referred noise, an estimate (noise, stretch) | .noise at the frozen hold and track states | at most 200 | 302 | 332 | 364 | 281 | 308 | 338 | uV rms | extracted OTA |
 
+The transfer testbench, and the transistor run that the model is compared with, run at ngspice's default tolerance. At that tolerance the settle testbench once read about 1 mV of memory that a run at reltol 1e-4 put below 0.1 mV (Design failures, Testbenches), so the residue error, output offset, gain error and deviation of this table and the model agreement hold against their limits of 10 mV and 2 mV, but their digits below a millivolt are not resolved. The mode-change testbench also runs at the default tolerance, so its count of conversions until the residue stays within 1 mV is read against a band that the tolerance does not resolve. The settling, memory and start-up figures are read at reltol 1e-4.
+
 The mode-change testbench starts in imaging mode, changes to monitor mode and back, so its imaging columns give the change to imaging and its monitor columns the change to monitor. The OTA-alone testbench has no mode pin, and its figures stand in the imaging columns.
 
 The model of the stage takes the parameters below from transistor runs at tt, made by its own testbench, and its figures are compared with the transistors there. Its rows are held at tt only.
