@@ -7,6 +7,8 @@ cases S1 to S3, and a review of the first transistor-level cut, by reading
 its netlists and testbenches and by running crossed corners, added T1 to T7.
 A review of the extracted stage, by running CI again on a clean clone and
 reading its netlists, loop and transfer results, added U1 to U3.
+Probe runs of the finished stage outside CI, with input timing, histories
+and mismatch that no testbench of CI combines, added V1 to V3.
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the testbench, row or test that covers it.
 
@@ -305,3 +307,20 @@ none, and the testbench, row or test that covers it.
        time step too small.
      - CI wall time and the cost table in the README, tests in
        tests/test_cost.py and tests/test_schedule.py.
+   * - V1
+     - An input step 1 ns after the clock fall moved the held residue up
+       to 0.23 V.
+     - medium
+     - The pin and port tables give a 5 ns hold time.
+     - No row. The testbenches move the input at 5 ns.
+   * - V2
+     - The memory histories also differ two conversions back. The previous
+       conversion alone gave 0.98 mV.
+     - low
+     - The datasheet and README give both histories and that figure.
+     - Row memory. The probe ran outside CI.
+   * - V3
+     - The offset figures left out mismatch, which gave up to 57 mV at tt.
+     - medium
+     - They say so, and the datasheet gives the mismatch offsets.
+     - No row. gain_mismatch holds the gain alone.

@@ -41,7 +41,7 @@ The datasheet (`doc/datasheet.md`) gives the stage's pins, operating conditions 
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| vinp, vinn | input | Differential input, from 200 ohm a side |
+| vinp, vinn | input | Differential input, from 200 ohm a side. It must stay still from the clock fall until 5 ns after it, as in the testbenches, because an input that moves sooner changes the held residue, and a step 1 ns after the fall fails the function limit |
 | clk | input | Bench clock, high to sample, 10 MHz (imaging) or 2.5 MHz (monitor) |
 | vrefp, vrefn | input | Reference pair, 1 V apart about vdd/2 |
 | t1 to t6 | input | Thermometer code, changing only within 0.5 ns after the clock falls |
@@ -64,7 +64,7 @@ The release sign-off on commit 2da64ba (Release sign-off, below) and the `.ci/ru
 | --- | --- | --- | --- | --- |
 | settle_img, settling to 0.1% in imaging mode | at most 40 ns | 29.8 ns | ss_hot | 19.7 ns (ss_cold) |
 | settle_mon, settling to 0.1% in monitor mode | at most 160 ns | 91.5 ns | ss_cold | 72.2 ns (ss_cold) |
-| memory (project row), same step after either sign | at most 1 mV | 0.51 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
+| memory (project row), same step after two histories that differ in the previous conversion and, with the opposite sign, in the one before it | at most 1 mV | 0.51 mV | ff_hot, monitor | 0.44 mV (ff_cold, imaging) |
 | phase_margin | at least 55 deg | 63.6 deg | ff_hot, imaging | 73.1 deg (ff_hot, imaging) |
 | cm_phase_margin | at least 55 deg | 75.7 deg | ff_cold, monitor | 82.7 deg (ff_hot, imaging) |
 | cm_loop_gain, common-mode loop through CF | at most 0.5 | 0.219 | ss_cold, imaging | 0.207 (ff_cold, monitor) |
@@ -92,7 +92,9 @@ The release sign-off on commit 2da64ba (Release sign-off, below) and the `.ci/ru
 
 In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
-The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.05 mV, a gain error of +0.08% and at most 0.63 mV about the line. Over the locked corners the offset lies within 0.14 mV of zero.
+The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.05 mV, a gain error of +0.08% and at most 0.63 mV about the line. Over the locked corners the offset of devices without mismatch lies within 0.14 mV of zero. Device mismatch adds an output offset that these figures do not give, up to 57 mV in fixed-seed samples at tt run outside CI on commit 62bf7ca (tenpull datasheet, Crossed corners and mismatch).
+
+In the memory row about half of the previous conversion's memory cancels, because its two histories also differ, with the opposite sign, in the conversion before the previous one. With histories that differ in the previous conversion alone the memory reached 0.98 mV at ff_hot in monitor mode, within 2% of the row's 1 mV, in runs outside CI on commit 62bf7ca (tenpull datasheet, Electrical characteristics).
 
 After each MODE change the residue is within 1 mV of its settled value 8 conversions later at every corner when the change is to monitor mode, and 8 to 11 (ss_cold) when it is to imaging mode. Of these, two or three are the conversions before stage_ctrl applies the change, with the old bias and the new clock, and four are the preset. ready rises on the 43rd conversion after the change at every corner, and the 11 conversions presented while ready is high in each run all lie within the function limit with the right code.
 
@@ -219,7 +221,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 | Testbench | Method | Figures |
 | --- | --- | --- |
 | transfer | 24 conversions: every level at the centre and both edges of its code range, and full scale at both ends, each full-scale residue also directly after the opposite one, read as the next stage holds them. A straight line fitted to the held residues against their ideal values gives the output offset, the gain error and the largest deviation about the line | err_mv, offset_mv, gain_error_pct, deviation_mv |
-| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after the two predecessors. The run is at reltol 1e-4 from six cycles before the end of the warm-up, and has a time point every hundredth of a period through each timed hold | settle_ns, memory_mv |
+| settle | Full-scale steps of both signs, each after a full-scale conversion of the opposite sign and after one of its own sign, timed from phi2 rising against a repeat in which only the measured hold is stretched to 2 us. A step not within 1 mV of that value by the end of its own hold is given the whole window. memory_mv is the largest difference between the 2 us values of the same step after its two histories. The run is at reltol 1e-4 from six cycles before the end of the warm-up, and has a time point every hundredth of a period through each timed hold | settle_ns, memory_mv |
 | loop | Operating points at -1 V, 0 and +1 V of residue frozen from one transient, capacitor-held nodes and stage_ctrl's output lines tied through 1 GH inductors, each loop broken with voltage and current injection. The feedback factor is fitted over 10 to 316 kHz as the part of the return ratio that scales with the gain, apart from the OTA's own coupling from its outputs onto its input gates, and must lie in (0, 0.125]. dcgain_db is the differential gain from the gates at 10 kHz with the gate common mode solved out, and must lie within 1 dB of the gain of the current-injection run that the fit holds to the return ratio | pm_deg, dcgain_db, cm_pm_deg, cf_cm_gain, beta |
 | startup | 60 cycles from the supply ramp at reltol 1e-4, each level shift averaged over the second half of its sample phase. The testbench fails unless cycles 50 to 60 move by less than a tenth of each band, and the residue must also lie within 10 mV of its ideal value | ls_cycles, res_cycles |
 | clgain | Plus and minus 0.25 V at the middle level, 12 fixed-seed mismatch samples in each mode | gain_err_pct, power_mw |

@@ -49,7 +49,7 @@ Every capacitor of the signal path is built from one MIM unit cell of 0.125 pF. 
 
 | Pin | Direction | Level | Timing | Description |
 | --- | --- | --- | --- | --- |
-| vinp, vinn | input | analog, ±1 V differential full scale about vdd/2 | tracked while clk is high, sampled at the end of the sample phase | Differential input, from 200 ohm a side |
+| vinp, vinn | input | analog, ±1 V differential full scale about vdd/2 | tracked while clk is high, sampled at the end of the sample phase, and must not move from the clk fall until 5 ns after it | Differential input, from 200 ohm a side |
 | clk | input | CMOS, 0 to vdd | 10 MHz (imaging) or 2.5 MHz (monitor), 50% duty, 200 ps edges | High to sample, low to hold |
 | vrefp, vrefn | input | analog, 1 V apart about vdd/2 | static | Reference pair, from 10 ohm |
 | t1 to t6 | input | CMOS, 0 to vdd | may change only within 0.5 ns after clk falls, latched as phi2 rises and held until phi2 falls | Thermometer code of the coarse flash |
@@ -59,6 +59,8 @@ Every capacitor of the signal path is built from one MIM unit cell of 0.125 pF. 
 | code0 to code2 | output | CMOS, 0 to vdd | registered at the clk rise, valid by the clk fall | Stage code k of the residue that the next stage holds |
 | ready | output | CMOS, 0 to vdd | changes at the clk rise, and falls at once when mode leaves the applied mode | High while the held residues are valid |
 | vdd, vss | supply | 1.7 V to 1.9 V | | Supply and ground |
+
+The input must stay still from the clock fall until 5 ns after it, which is when the testbenches move it. The summing nodes are opened by phi1e shortly after the clock falls, but the CLS1 refresh capacitors (CR1) stay joined to the OTA inputs, which are the summing nodes, until phi1 falls later. Until then the floating summing nodes follow the input through CS, and CR1 keeps a charge that depends on the input at the fall of phi1. An input that moves sooner therefore changes the held residue, and an input step 1 ns after the clock fall fails the function limit, by up to 0.23 V for a 2 V step in the transfer testbench with its input moved that early (commit 62bf7ca, extracted OTA, outside CI, Design failures, Datasheet). A source that steps at the clock, such as a channel multiplexer or a held source, must be timed to this window.
 
 The input lies within full scale when |vinp - vinn| is at most 1 V. With exact flash thresholds (±1/8, ±3/8 and ±5/8 of the reference) the residue stays within ±0.5 V except in the two outer codes, where a full-scale input gives ±1 V. The same range absorbs a flash error of up to 1/8 of the reference.
 
@@ -78,6 +80,7 @@ The sign-off runs the stage under the following conditions. Its corners are tt (
 | Reference centre | | vdd/2 | | V |
 | Input, differential | -1 | | 1 | V |
 | Input source resistance, each side | | 200 | | ohm |
+| Input still after the clock fall (hold time) | 5 | | | ns |
 | Load on voutp and voutn, each side (bottom-plate sampler tracking in the hold phase) | | 0.5 | | pF |
 | Load on code0 to code2 and ready | | 5 | | fF |
 
@@ -85,14 +88,14 @@ The testbenches drive the clock and code through 50 ohm and the references throu
 
 ## Electrical characteristics
 
-The figures below come from the release sign-off, `signoff run --release` on commit 2da64ba (2026-12-21), which ended in SIGNOFF PASS for both configurations. Its circuits are those of the present design, and every figure it printed equals that of the release sign-off on commit 2da64ba. Typ is the figure at tt, and min and max are the extremes over the five locked corners, except where the conditions name fewer. n/a marks a figure that does not apply. The name in parentheses is the row of the specification or of the project that holds the figure. In every transistor run of the stage the OTA core is simulated from its extracted layout (capacitance only), the other analog blocks as schematics with junction areas and estimated wire loads, and stage_ctrl as its RTL.
+The figures below come from the release sign-off, `signoff run --release` on commit 2da64ba (2026-12-21), which ended in SIGNOFF PASS for both configurations. Its circuits are those of the present design, and every figure it printed equals that of the release sign-off on commit 2da64ba. Typ is the figure at tt, and min and max are the extremes over the five locked corners, except where the conditions name fewer. n/a marks a figure that does not apply. Every figure except those of the two mismatch rows is for devices without mismatch. The name in parentheses is the row of the specification or of the project that holds the figure. In every transistor run of the stage the OTA core is simulated from its extracted layout (capacitance only), the other analog blocks as schematics with junction areas and estimated wire loads, and stage_ctrl as its RTL.
 
 | Parameter | Conditions | Limit | Imaging min | Imaging typ | Imaging max | Monitor min | Monitor typ | Monitor max | Unit | Source |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | Settling time to 0.1% (settle_img, settle_mon) | slowest full-scale step of either sign after either sign, from phi2 rising, against a 2 us hold | at most 40 (imaging), 160 (monitor) | 21.7 | 25.6 | 29.8 | 65.1 | 77.4 | 91.5 | ns | extracted OTA |
-| Memory (memory) | 2 us value of the same full-scale step after either sign | at most 1 | 0.129 | 0.163 | 0.365 | 0.079 | 0.123 | 0.508 | mV | extracted OTA |
+| Memory (memory) | 2 us value of the same full-scale step after two histories that differ in the previous conversion and, with the opposite sign, in the one before it (see below) | at most 1 | 0.129 | 0.163 | 0.365 | 0.079 | 0.123 | 0.508 | mV | extracted OTA |
 | Residue error (function_tt at tt, function) | all seven levels, 24 conversions, residue held by the next stage | at most 10 | 0.33 | 1.02 | 1.02 | 0.57 | 0.95 | 0.95 | mV | extracted OTA |
-| Output offset | straight line through the 24 held residues against their ideal values | | +0.001 | +0.046 | +0.077 | -0.135 | -0.057 | -0.047 | mV | extracted OTA |
+| Output offset | straight line through the 24 held residues against their ideal values, devices without mismatch, which adds an offset that this row does not give (Crossed corners and mismatch) | | +0.001 | +0.046 | +0.077 | -0.135 | -0.057 | -0.047 | mV | extracted OTA |
 | Gain error | the same line | | -0.023 | +0.080 | +0.088 | -0.046 | +0.066 | +0.070 | % | extracted OTA |
 | Deviation about the line | the same line | | 0.28 | 0.63 | 0.63 | 0.30 | 0.77 | 0.77 | mV | extracted OTA |
 | Closed-loop gain error under mismatch (gain_mismatch) | tt, 12 fixed-seed samples, ±0.25 V at k = 3, untrimmed, magnitude | at most 1 | 0.001 | n/a | 0.076 | 0.004 | n/a | 0.079 | % | extracted OTA |
@@ -111,6 +114,8 @@ The figures below come from the release sign-off, `signoff run --release` on com
 | Bias generator start-up (bias_startup) | bias generator alone, later of the 100 us and 200 ns supply ramps, core current within 5% of final | at most 1 | 0 | 0.001 | 0.013 | 0 | 0.001 | 0.014 | us | schematic (bias generator alone) |
 | OTA DC gain, OTA alone (ota_dc_gain) | extracted OTA in a switched-capacitor loop, outputs at 0 and ±1 V | at least 66 | 76.9 | 79.8 | 82.1 | n/a | n/a | n/a | dB | extracted OTA (alone) |
 | Input-referred noise, an estimate (noise, stretch) | .noise at the frozen hold and track states | at most 200 | 302 | 332 | 364 | 281 | 308 | 338 | uV rms | extracted OTA |
+
+The memory row compares the rising full-scale step after conversions of +1, +1 and -1 V, the last directly before the step, with the same step after +1, -1 and +1 V, and the falling step likewise with the signs turned, as the settle testbench runs them. The two histories differ in the previous conversion and, with the opposite sign, in the one before it. CR1 equals CLS1, so each refresh halves a charge error on CLS1 and about half of a conversion's memory is still there one conversion later. About half of the previous conversion's memory therefore cancels in this comparison. Between histories that differ in the previous conversion alone (five full-scale conversions of the other sign before the step, against four of the other sign and then one of its own) the 2 us values differed by up to 0.98 mV at ff_hot in monitor mode, within 2% of the row's 1 mV, and by up to 0.71 mV in imaging mode, in the settle testbench with those histories (commit 62bf7ca, extracted OTA, reltol 1e-4, outside CI, Design failures, Datasheet). The memory row is the project's own and sets no limit of the specification.
 
 The transfer testbench, and the transistor run that the model is compared with, run at ngspice's default tolerance. At that tolerance the settle testbench once read about 1 mV of memory that a run at reltol 1e-4 put below 0.1 mV (Design failures, Testbenches), so the residue error, output offset, gain error and deviation of this table and the model agreement hold against their limits of 10 mV and 2 mV, but their digits below a millivolt are not resolved. The mode-change testbench also runs at the default tolerance, so its count of conversions until the residue stays within 1 mV is read against a band that the tolerance does not resolve. The settling, memory and start-up figures are read at reltol 1e-4.
 
@@ -164,7 +169,7 @@ The loop is broken at the OTA inputs at frozen hold-phase operating points, and 
 
 ### Transfer
 
-The residue is read as the next stage holds it, at every level at the centre and both edges of its code range and at full scale at both ends, each full-scale residue also directly after the opposite one. In the release sign-off on commit 2da64ba the largest error was 1.02 mV (tt, imaging), and at tt in imaging mode the output offset was +0.05 mV, the gain error +0.08% and the largest deviation about the fitted line 0.63 mV.
+The residue is read as the next stage holds it, at every level at the centre and both edges of its code range and at full scale at both ends, each full-scale residue also directly after the opposite one. In the release sign-off on commit 2da64ba the largest error was 1.02 mV (tt, imaging), and at tt in imaging mode, without mismatch, the output offset was +0.05 mV, the gain error +0.08% and the largest deviation about the fitted line 0.63 mV.
 
 ![Residue error at tt](figures/transfer.png)
 
@@ -222,6 +227,8 @@ The transfer, settle, startup and loop testbenches were also run at twelve cross
 Imaging settling at ff_rchigh_hot (ff at 1.9 V and 85 C with high resistors and capacitors) and the start-up of the level shifts at the skewed corners at 1.7 V have the least margin, 7.6 ns and 3 cycles.
 
 Mismatch is run at tt as 12 fixed-seed samples in each mode of the closed-loop gain testbench, untrimmed. Each MIM unit cell of the sampler and the CDAC is an instance of its own, so each takes its own mismatch draw. In the release sign-off the closed-loop gain lies within 0.076% of 4 in imaging mode and 0.079% in monitor mode, against 1%, and the supply power of the samples lies between 1.70 and 2.60 mW in imaging mode and between 0.428 and 0.691 mW in monitor mode.
+
+Mismatch also offsets the residue, which none of the locked rows holds. The summing nodes are reset to vcmi in the sample phase, so the OTA's offset is not sampled out and reaches the output multiplied by the noise gain, about 9.5 (one over the feedback factor). In the transfer testbench at tt with fixed-seed mismatch samples 1 to 6 in imaging mode and 1 and 2 in monitor mode (`signoff sim signoff/tenpull.toml transfer --corner tt --samples 6`, and `--samples 2` in monitor mode, on commit 62bf7ca, extracted OTA, outside CI), the output offset of the fitted line lay between -31.0 and +57.2 mV, about 14 mV at most referred to the input. The same samples gave gain errors of -0.02 to +0.14% and at most 1.65 mV about the line, so their residue errors of 8.4 to 58.7 mV are almost all offset. A channel must leave room for this offset in the stage's redundancy and in the range of the next stage.
 
 ## Not met
 

@@ -128,3 +128,11 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 **d_cosim doubled the cost of every run.** With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1. The transfer testbench at tt in imaging mode took 82,997 iterations against 39,845 without stage_ctrl. The sign-off configuration now sets xtrtol to 7, and the same run took 41,770 iterations.
 
 **An operating point lost the logic's state.** Run alone after a transient, the RTL gave 0 V on img, preset, ready and every code line in the operating point that followed, because each analysis starts the logic again from its initial state. In the loop and noise testbenches that would have frozen the stage in monitor mode with the preset released. Each bridge now drives its buffer through 1 kohm, the loop and noise testbenches tie the buffer inputs to their transient levels, and both fail if pre or img moves by more than 1 mV.
+
+## Datasheet
+
+**The input was free to move at the clock fall.** The pin table gave vinp and vinn no hold time, and the testbenches move the input 5 ns after the clock falls. With the input of the transfer testbench moved 1 ns after each fall instead (`signoff sim signoff/tenpull.toml transfer`, imaging mode, at tt and at ss_cold, on a copy of commit 62bf7ca, extracted OTA, default tolerance, outside CI), each held residue moved by about 0.11 V (tt) and 0.12 V (ss_cold) per volt of the input step that followed its sampling, up to 0.23 V for the 2 V step from one full-scale conversion to the other. Moved 2 ns after the fall, at ss_cold, the input moved the residue by 0.03 V per volt, up to 70 mV, and the conversion after the 2 V step still read 8.6 mV off without a step of its own. phi1e opens the summing nodes shortly after the clock falls, but CR1 stays joined to the OTA inputs, which are the summing nodes, through its phi1 switches until phi1 falls. Until then the floating summing nodes follow the input through CS, and CR1 leaves with a charge that depends on the input at the fall of phi1. The circuit is unchanged. The pin table, the operating conditions and the port table now ask that the input stay still from the clock fall until 5 ns after it.
+
+**The memory row compared histories that differ twice.** The memory figures (0.51 mV at worst, ff_hot, monitor) were described as the same step after either sign. The settle testbench compares the step after +1, +1 and -1 V with the same step after +1, -1 and +1 V, so the two histories also differ, with the opposite sign, in the conversion before the previous one. CR1 equals CLS1, so each refresh halves a charge error on CLS1, and about half of the previous conversion's memory cancels in that comparison. In copies of the settle testbench at ff_hot (reltol 1e-4, commit 62bf7ca, extracted OTA, outside CI), each full-scale step after five full-scale conversions of the other sign was compared with the same step after four of the other sign and one of its own, each held 2 us with no other 2 us hold within five conversions before it. The 2 us values differed by 0.98 and 0.97 mV (rising, falling) in monitor mode and by 0.71 and 0.70 mV in imaging mode. Eight conversions of the other sign against seven and one gave 0.98 and 0.95 mV in monitor mode and 0.71 and 0.69 mV in imaging mode. A time point every hundredth of a period through the first half of each 2 us hold, or reltol 1e-4 through the whole run, changed the monitor-mode figures by at most 0.002 mV. The row is the project's own and sets no limit of the specification, so the circuit is unchanged. The datasheet and the README now give both histories and the figure of the previous conversion alone.
+
+**The offset figures did not say that they are without mismatch.** The datasheet's output offset (+0.001 to +0.077 mV in imaging mode, -0.135 to -0.047 mV in monitor mode) and the README's 0.14 mV come from the corner runs, which have no mismatch. The summing nodes are reset to vcmi, so the OTA's offset is not sampled out and reaches the output multiplied by the noise gain of about 9.5. The transfer testbench with fixed-seed mismatch samples at tt (`signoff sim signoff/tenpull.toml transfer --corner tt --samples 6` in imaging mode and `--samples 2` in monitor mode, commit 62bf7ca, extracted OTA, outside CI) gave output offsets of -7.7, -24.5, +31.0, +57.2, -31.0 and +8.9 mV in imaging samples 1 to 6 and -7.3 and -23.9 mV in monitor samples 1 and 2, with gain errors of -0.02 to +0.14%. The offset row and the README now say that they are without mismatch, and the datasheet gives these offsets.
