@@ -236,7 +236,7 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit 70cbf15 (2026-12-21), with an empty HOME and nothing else on the machine, took 2399 s of wall time on 8 cores, 599 s over the 30 minutes that CI aims at. It ended in SIGNOFF PASS for both configurations with every figure of the release sign-off and all four planted faults caught. Earlier runs of the same testbenches made exactly the same iterations and took 2324 s (commit 0ec8028) and 2767 s (commit ea9b373). The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what the run of commit 70cbf15 printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit 70cbf15 (2026-12-21), with an empty HOME and nothing else on the machine, took 2399 s of wall time on 8 cores, 599 s over the 30 minutes that CI aims at. It ended in SIGNOFF PASS for both configurations with every figure of the release sign-off and all four planted faults caught. Earlier runs of the same testbenches made exactly the same iterations and took 2324 s (commit 0ec8028) and 2767 s (commit ea9b373). The `.ci/run` of commit 0789691 (2026-12-22), run the same way, made them again, printed every figure of the release sign-off and took 3090 s of wall time and 23,788 CPU seconds, so the wall time follows the load and speed of the machine as much as the testbenches. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what the run of commit 70cbf15 printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
