@@ -41,7 +41,7 @@ The datasheet (`doc/datasheet.md`) gives the stage's pins, operating conditions 
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| vinp, vinn | input | Differential input, from 200 ohm a side. It must stay still from the clock fall until 5 ns after it, as in the testbenches, because an input that moves sooner changes the held residue, and a step 1 ns after the fall fails the function limit |
+| vinp, vinn | input | Differential input, from 200 ohm a side. It must stay still from the clock fall until 5 ns after it, as in the testbenches, because an input that moves sooner changes the held residue, and a step 1 ns after the fall fails the function limit (tenpull datasheet, Pins) |
 | clk | input | Bench clock, high to sample, 10 MHz (imaging) or 2.5 MHz (monitor) |
 | vrefp, vrefn | input | Reference pair, 1 V apart about vdd/2 |
 | t1 to t6 | input | Thermometer code, changing only within 0.5 ns after the clock falls |
@@ -92,9 +92,9 @@ The release sign-off on commit 2da64ba (Release sign-off, below) and the `.ci/ru
 
 In the schematic run the start-up testbench still read each level shift at one point and ran at the default tolerance, and at ss_cold in monitor mode it gave no value, because the simulator's tolerance read as movement (Design failures, Testbenches). The startup figures of that column are the worst of the runs that gave a value. The settle testbench of that run also ran at the default tolerance, which reads up to about 1 mV (Design failures, Testbenches), so the schematic's settling and memory figures are less certain than the extracted ones.
 
-The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.05 mV, a gain error of +0.08% and at most 0.63 mV about the line. Over the locked corners the offset of devices without mismatch lies within 0.14 mV of zero. Device mismatch adds an output offset that these figures do not give, up to 57 mV in fixed-seed samples at tt run outside CI on commit 62bf7ca (tenpull datasheet, Crossed corners and mismatch).
+The loop testbench reads the feedback factor as 0.103 to 0.107 over the locked corners and both modes, within the bound of 0.125 that CF over CF, CS and the CDAC sets, against 0.113 on the schematic. The transfer testbench fits a straight line to its held residues, and at tt in imaging mode gives an output offset of +0.05 mV, a gain error of +0.08% and at most 0.63 mV about the line. Over the locked corners the offset of devices without mismatch lies within 0.14 mV of zero. Device mismatch adds an output offset that these figures do not give, up to 57 mV in fixed-seed samples at tt run outside CI on commit 62bf7ca with the extracted OTA (tenpull datasheet, Crossed corners and mismatch).
 
-In the memory row about half of the previous conversion's memory cancels, because its two histories also differ, with the opposite sign, in the conversion before the previous one. With histories that differ in the previous conversion alone the memory reached 0.98 mV at ff_hot in monitor mode, within 2% of the row's 1 mV, in runs outside CI on commit 62bf7ca (tenpull datasheet, Electrical characteristics).
+In the memory row about half of the previous conversion's memory cancels, because its two histories also differ, with the opposite sign, in the conversion before the previous one. With histories that differ in the previous conversion alone the memory reached 0.98 mV at ff_hot in monitor mode, within 2% of the row's 1 mV, in runs outside CI on commit 62bf7ca with the extracted OTA at reltol 1e-4 (tenpull datasheet, Electrical characteristics).
 
 After each MODE change the residue is within 1 mV of its settled value 8 conversions later at every corner when the change is to monitor mode, and 8 to 11 (ss_cold) when it is to imaging mode. Of these, two or three are the conversions before stage_ctrl applies the change, with the old bias and the new clock, and four are the preset. ready rises on the 43rd conversion after the change at every corner, and the 11 conversions presented while ready is high in each run all lie within the function limit with the right code.
 
@@ -236,29 +236,29 @@ Every transient starts from discharged capacitors with a 200 ns supply ramp and 
 
 ## Simulation time
 
-The `.ci/run` on a clean clone of commit 70cbf15 (2026-12-21), with an empty HOME and nothing else on the machine, took 2399 s of wall time on 8 cores, 599 s over the 30 minutes that CI aims at. It ended in SIGNOFF PASS for both configurations with every figure of the release sign-off and all four planted faults caught. Earlier runs of the same testbenches made exactly the same iterations and took 2324 s (commit 0ec8028) and 2767 s (commit ea9b373). The `.ci/run` of commit 0789691 (2026-12-22), run the same way, made them again, printed every figure of the release sign-off and took 3090 s of wall time and 23,788 CPU seconds, so the wall time follows the load and speed of the machine as much as the testbenches. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what the run of commit 70cbf15 printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
+The `.ci/run` on a clean clone of commit 0789691 (2026-12-22), with an empty HOME and nothing else on the machine, took 3090 s of wall time on 8 cores, 1290 s over the 30 minutes that CI aims at. It ended in SIGNOFF PASS for both configurations with every figure of the release sign-off and all four planted faults caught. Earlier runs of the same testbenches made exactly the same iterations and took 2399 s (commit 70cbf15, 18,722 CPU seconds), 2324 s (commit 0ec8028) and 2767 s (commit ea9b373), so the wall time follows the load and speed of the machine as much as the testbenches. The two sign-off configurations run side by side, so the OTA core's layout checks and short runs fill cores that the stage's testbenches leave idle. Every deck ends with ngspice's `rusage`, and `make cost` tabulates the logs of the last sign-off, with each ngspice run of the model testbench as a run of its own. The table below is what the run of commit 0789691 printed. CPU seconds are ngspice's analysis time of each run with eight or more runs on the machine. A lightly loaded machine gives about two thirds of them.
 
 | Testbench | Runs | CPU s | Largest run s | Largest run | Accepted points | Rejected | Iterations |
 | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |
-| settle | 10 | 3248 | 382 | ff_cold, imaging | 136082 | 37319 | 653381 |
-| startup | 10 | 3108 | 354 | ss_hot, monitor | 213698 | 78700 | 1103687 |
-| modeswitch | 5 | 1957 | 409 | ss_cold | 116781 | 18595 | 562344 |
-| noise | 10 | 1949 | 263 | ss_cold, monitor | 44665 | 9709 | 276274 |
-| transfer | 10 | 1865 | 226 | ff_hot, monitor | 80576 | 16753 | 430838 |
-| clgain | 24 | 1844 | 114 | tt, monitor, sample 1 | 117140 | 25502 | 643410 |
-| loop | 10 | 1613 | 203 | ss_hot, imaging | 48427 | 10369 | 403116 |
-| ota_gain (signoff/ota.toml) | 5 | 1219 | 253 | ff_cold | 78796 | 5873 | 267972 |
-| model | 5 | 1188 | 282 | tt, imaging steps | 39448 | 9245 | 210205 |
-| power | 2 | 257 | 138 | tt, monitor | 11726 | 2435 | 61769 |
-| transfer, planted layout fault | 2 | 185 | 102 | tt, imaging | 16128 | 3368 | 84267 |
-| transfer, planted feedback-capacitor fault | 2 | 176 | 91 | tt, monitor | 16122 | 3371 | 84137 |
-| power, planted mirror fault | 1 | 67 | 67 | tt, monitor | 6055 | 1259 | 31737 |
-| bias_startup | 20 | 46 | 5 | ff_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
-| all | 116 | 18722 | | | 1138414 | 222518 | 5241105 |
+| startup | 10 | 5099 | 578 | ss_cold, monitor | 213698 | 78700 | 1103687 |
+| settle | 10 | 3803 | 419 | ss_cold, monitor | 136082 | 37319 | 653381 |
+| loop | 10 | 2764 | 367 | ss_hot, imaging | 48427 | 10369 | 403116 |
+| clgain | 24 | 2603 | 139 | tt, imaging, sample 10 | 117140 | 25502 | 643410 |
+| modeswitch | 5 | 2059 | 454 | tt | 116781 | 18595 | 562344 |
+| noise | 10 | 2004 | 233 | ss_cold, monitor | 44665 | 9709 | 276274 |
+| transfer | 10 | 1947 | 231 | ff_hot, monitor | 80576 | 16753 | 430838 |
+| model | 5 | 1260 | 289 | tt, imaging steps | 39448 | 9245 | 210205 |
+| ota_gain (signoff/ota.toml) | 5 | 1217 | 259 | tt | 78796 | 5873 | 267972 |
+| transfer, planted feedback-capacitor fault | 2 | 304 | 156 | tt, imaging | 16122 | 3371 | 84137 |
+| transfer, planted layout fault | 2 | 293 | 149 | tt, imaging | 16128 | 3368 | 84267 |
+| power | 2 | 257 | 130 | tt, monitor | 11726 | 2435 | 61769 |
+| power, planted mirror fault | 1 | 117 | 117 | tt, monitor | 6055 | 1259 | 31737 |
+| bias_startup | 20 | 62 | 9 | ff_cold, monitor, 100 us ramp | 212770 | 20 | 427968 |
+| all | 116 | 23788 | | | 1138414 | 222518 | 5241105 |
 
-The logic testbench and the flow run no ngspice. The flow takes one core for three to four minutes, and the logic testbench and its planted fault under a second each. The stage's specification rows ended after 2249 s and the planted faults' reruns took the last 114 s.
+The logic testbench and the flow run no ngspice. The flow takes one core for three to four minutes, and the logic testbench and its planted fault under a second each. The stage's specification rows ended after 2878 s and the planted faults' reruns took the last 168 s.
 
-No single run holds the wall time. The longest, the modeswitch testbench at ss_cold with 409 s, is short beside the total of 18,722 CPU seconds divided by eight, so the wall time follows the total. Against the run of commit d22a59a (4,529,905 iterations, 12,421 CPU seconds, 1564 s) these runs make 16% more iterations. The modeswitch testbench brought 562,344 of them, stage_ctrl in d_cosim and its buffers about 117,000 more over the other testbenches, and the mirror fault's power rerun 31,737. Each iteration also cost more than in that run (3.6 against 2.7 ms), about as much as the same testbenches varied between earlier runs: the runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s, 1647 s and 1629 s. The 30 minutes would need about a quarter of the CPU time taken away, and the largest shares are settle, start-up (its 60 cycles are all measured at reltol 1e-4) and the modeswitch testbench, followed by noise, transfer and clgain. Every transient testbench spends most of its run in a 30-cycle warm-up, which the start-up of the level shifts (up to 28 cycles at the locked corners) sets. Before it was added, the modeswitch testbench was run at tt outside CI, beside other runs, and took 334 CPU seconds and 111,970 iterations.
+No single run holds the wall time. The longest, the startup testbench at ss_cold in monitor mode with 578 s, is short beside the total of 23,788 CPU seconds divided by eight, so the wall time follows the total. Against the run of commit d22a59a (4,529,905 iterations, 12,421 CPU seconds, 1564 s) these runs make 16% more iterations. The modeswitch testbench brought 562,344 of them, stage_ctrl in d_cosim and its buffers about 117,000 more over the other testbenches, and the mirror fault's power rerun 31,737. Each iteration also cost more than in that run (4.5 ms, and 3.6 ms in the run of commit 70cbf15, against 2.7 ms), about as much as the same testbenches varied between earlier runs: the runs of commits 882fefa, 2c8cd58 and 4cf8c0f made exactly the same iterations and took 15,340, 13,113 and 12,900 CPU seconds, with wall times of 1899 s, 1647 s and 1629 s. The 30 minutes would need about two fifths of the CPU time of this run taken away (a quarter of that of the run of commit 70cbf15), and the largest shares are start-up (its 60 cycles are all measured at reltol 1e-4), settle and the loop testbench, followed by clgain, the modeswitch testbench, noise and transfer. Every transient testbench spends most of its run in a 30-cycle warm-up, which the start-up of the level shifts (up to 28 cycles at the locked corners) sets. Before it was added, the modeswitch testbench was run at tt outside CI, beside other runs, and took 334 CPU seconds and 111,970 iterations.
 
 The settle testbench was the largest cost before the run of commit a75f71e. It ran at reltol 1e-4 from time zero, and held a maximum step of a hundredth of a period through its four static 2 us holds. It now runs its warm-up at the default tolerance until six cycles before the warm-up ends. After that the held residues lie within 7 uV of a run at 1e-4 throughout, at tt in both modes. Only the four timed holds get a time point every hundredth of a period, and the rest of the run has a maximum step of a 25th of a period. At tt that takes 41% (imaging) and 37% (monitor) of the iterations away. Before this, the `.ci/run` of commit 5bce99c took 3686 s alone on the machine, and the stage's testbenches about 370 CPU minutes. The loop and noise transients still run on ngspice's default solver, because KLU stopped the loop transient at 3.1 us in imaging mode for a time step too small, and saved 12% in monitor mode.
 

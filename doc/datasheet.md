@@ -228,7 +228,7 @@ Imaging settling at ff_rchigh_hot (ff at 1.9 V and 85 C with high resistors and 
 
 Mismatch is run at tt as 12 fixed-seed samples in each mode of the closed-loop gain testbench, untrimmed. Each MIM unit cell of the sampler and the CDAC is an instance of its own, so each takes its own mismatch draw. In the release sign-off the closed-loop gain lies within 0.076% of 4 in imaging mode and 0.079% in monitor mode, against 1%, and the supply power of the samples lies between 1.70 and 2.60 mW in imaging mode and between 0.428 and 0.691 mW in monitor mode.
 
-Mismatch also offsets the residue, which none of the locked rows holds. The summing nodes are reset to vcmi in the sample phase, so the OTA's offset is not sampled out and reaches the output multiplied by the noise gain, about 9.5 (one over the feedback factor). In the transfer testbench at tt with fixed-seed mismatch samples 1 to 6 in imaging mode and 1 and 2 in monitor mode (`signoff sim signoff/tenpull.toml transfer --corner tt --samples 6`, and `--samples 2` in monitor mode, on commit 62bf7ca, extracted OTA, outside CI), the output offset of the fitted line lay between -31.0 and +57.2 mV, about 14 mV at most referred to the input. The same samples gave gain errors of -0.02 to +0.14% and at most 1.65 mV about the line, so their residue errors of 8.4 to 58.7 mV are almost all offset. A channel must leave room for this offset in the stage's redundancy and in the range of the next stage.
+Mismatch also offsets the residue, which none of the locked rows holds. The summing nodes are reset to vcmi in the sample phase, so the OTA's offset is not sampled out and reaches the output multiplied by the noise gain, about 9.5 (one over the feedback factor). In the transfer testbench at tt with fixed-seed mismatch samples 1 to 6 in imaging mode and 1 and 2 in monitor mode (`signoff sim signoff/tenpull.toml transfer --corner tt --samples 6`, and `--samples 2` in monitor mode, on commit 62bf7ca, extracted OTA, default tolerance, outside CI), the output offset of the fitted line lay between -31.0 and +57.2 mV, about 14 mV at most referred to the input. The same samples gave gain errors of -0.02 to +0.14% and at most 1.65 mV about the line, so their residue errors of 8.4 to 58.7 mV are almost all offset. At that tolerance the digits of these figures below a millivolt are not resolved. A channel must leave room for this offset in the stage's redundancy and in the range of the next stage.
 
 ## Not met
 

@@ -135,4 +135,4 @@ These figures and the ones below come from `signoff sim signoff/tenpull.toml` (e
 
 **The memory row compared histories that differ twice.** The memory figures (0.51 mV at worst, ff_hot, monitor) were described as the same step after either sign. The settle testbench compares the step after +1, +1 and -1 V with the same step after +1, -1 and +1 V, so the two histories also differ, with the opposite sign, in the conversion before the previous one. CR1 equals CLS1, so each refresh halves a charge error on CLS1, and about half of the previous conversion's memory cancels in that comparison. In copies of the settle testbench at ff_hot (reltol 1e-4, commit 62bf7ca, extracted OTA, outside CI), each full-scale step after five full-scale conversions of the other sign was compared with the same step after four of the other sign and one of its own, each held 2 us with no other 2 us hold within five conversions before it. The 2 us values differed by 0.98 and 0.97 mV (rising, falling) in monitor mode and by 0.71 and 0.70 mV in imaging mode. Eight conversions of the other sign against seven and one gave 0.98 and 0.95 mV in monitor mode and 0.71 and 0.69 mV in imaging mode. A time point every hundredth of a period through the first half of each 2 us hold, or reltol 1e-4 through the whole run, changed the monitor-mode figures by at most 0.002 mV. The row is the project's own and sets no limit of the specification, so the circuit is unchanged. The datasheet and the README now give both histories and the figure of the previous conversion alone.
 
-**The offset figures did not say that they are without mismatch.** The datasheet's output offset (+0.001 to +0.077 mV in imaging mode, -0.135 to -0.047 mV in monitor mode) and the README's 0.14 mV come from the corner runs, which have no mismatch. The summing nodes are reset to vcmi, so the OTA's offset is not sampled out and reaches the output multiplied by the noise gain of about 9.5. The transfer testbench with fixed-seed mismatch samples at tt (`signoff sim signoff/tenpull.toml transfer --corner tt --samples 6` in imaging mode and `--samples 2` in monitor mode, commit 62bf7ca, extracted OTA, outside CI) gave output offsets of -7.7, -24.5, +31.0, +57.2, -31.0 and +8.9 mV in imaging samples 1 to 6 and -7.3 and -23.9 mV in monitor samples 1 and 2, with gain errors of -0.02 to +0.14%. The offset row and the README now say that they are without mismatch, and the datasheet gives these offsets.
+**The offset figures did not say that they are without mismatch.** The datasheet's output offset (+0.001 to +0.077 mV in imaging mode, -0.135 to -0.047 mV in monitor mode) and the README's 0.14 mV come from the corner runs, which have no mismatch. The summing nodes are reset to vcmi, so the OTA's offset is not sampled out and reaches the output multiplied by the noise gain of about 9.5. The transfer testbench with fixed-seed mismatch samples at tt (`signoff sim signoff/tenpull.toml transfer --corner tt --samples 6` in imaging mode and `--samples 2` in monitor mode, commit 62bf7ca, extracted OTA, default tolerance, outside CI) gave output offsets of -7.7, -24.5, +31.0, +57.2, -31.0 and +8.9 mV in imaging samples 1 to 6 and -7.3 and -23.9 mV in monitor samples 1 and 2, with gain errors of -0.02 to +0.14%. The offset row and the README now say that they are without mismatch, and the datasheet gives these offsets.
